@@ -1,0 +1,39 @@
+* pb_bias: unit current Iu from IREF, mode select, cascode biases
+.subckt pb_bias VDD VSS IREF MODE MODEB NB PB NC PC
+
+* reference diode in half units
+* Fast mode keeps two halves (Iu = IREF). Economy adds three more, so Iu = IREF/2.5.
+XMR1 IREF NB VSS VSS sg13_hv_nmos w=1u l=8u
+XMR2 IREF NB VSS VSS sg13_hv_nmos w=1u l=8u
+XMR3 ECO NB VSS VSS sg13_hv_nmos w=1u l=8u
+XMR4 ECO NB VSS VSS sg13_hv_nmos w=1u l=8u
+XMR5 ECO NB VSS VSS sg13_hv_nmos w=1u l=8u
+XMS1 IREF MODEB ECO VSS sg13_hv_nmos w=2u l=0.45u
+* pin isolation, 1 mV at IREF, filters NB with the gates
+XRF IREF NB VSS rsil w=0.5u l=10u
+
+* mode inverter
+XMI1 MODEB MODE VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMI2 MODEB MODE VDD VDD sg13_hv_pmos w=1u l=0.4u
+
+* PMOS unit bias, Iu
+XMB1 PB NB VSS VSS sg13_hv_nmos w=2u l=8u
+XMB2 PB PB VDD VDD sg13_hv_pmos w=2u l=4u
+
+* NMOS cascode bias, Iu/2 into a stack of halves
+* The stack is a weak diode, about 2 Vov above threshold, so the mirrors below the cascodes keep 0.4 V.
+XMC1 NC PB NCS1 VDD sg13_hv_pmos w=2u l=4u
+XMC2 NCS1 PB VDD VDD sg13_hv_pmos w=2u l=4u
+XMC3 NC NC NCD1 VSS sg13_hv_nmos w=1u l=8u
+XMC4 NCD1 NC NCD2 VSS sg13_hv_nmos w=1u l=8u
+XMC5 NCD2 NC NCD3 VSS sg13_hv_nmos w=1u l=8u
+XMC6 NCD3 NC VSS VSS sg13_hv_nmos w=1u l=8u
+
+* PMOS cascode bias, Iu/2 from a stack of halves
+XMD1 PC NB PCS1 VSS sg13_hv_nmos w=2u l=8u
+XMD2 PCS1 NB VSS VSS sg13_hv_nmos w=2u l=8u
+XMD3 PC PC PCD1 VDD sg13_hv_pmos w=1u l=4u
+XMD4 PCD1 PC PCD2 VDD sg13_hv_pmos w=1u l=4u
+XMD5 PCD2 PC PCD3 VDD sg13_hv_pmos w=1u l=4u
+XMD6 PCD3 PC VDD VDD sg13_hv_pmos w=1u l=4u
+.ends pb_bias

@@ -1,0 +1,56 @@
+* pb_input: complementary pairs, folded-cascode stacked mirror, class-AB control
+.subckt pb_input VDD VSS INP INN NB PB NC PC GAP GAN
+
+* NMOS pair, WL = 40 um^2 for 1.6 mV sigma, wide for gm/I
+XMN1 X1 INN TN VSS sg13_hv_nmos w=40u l=1u
+XMN2 X2 INP TN VSS sg13_hv_nmos w=40u l=1u
+XMTN1 TN NB VSS VSS sg13_hv_nmos w=2u l=8u
+XMTN2 TN NB VSS VSS sg13_hv_nmos w=2u l=8u
+* Below NC the switches take the tail from both top nodes alike, so the branches keep Iu.
+XMWN1 X1 NC TN VSS sg13_hv_nmos w=10u l=1u
+XMWN2 X2 NC TN VSS sg13_hv_nmos w=10u l=1u
+
+* PMOS pair, WL = 32 um^2
+XMP1 Z1 INN TP VDD sg13_hv_pmos w=32u l=1u
+XMP2 Z2 INP TP VDD sg13_hv_pmos w=32u l=1u
+XMTP1 TP PB VDD VDD sg13_hv_pmos w=2u l=4u
+XMTP2 TP PB VDD VDD sg13_hv_pmos w=2u l=4u
+XMWP1 Z1 PC TP VDD sg13_hv_pmos w=8u l=1u
+XMWP2 Z2 PC TP VDD sg13_hv_pmos w=8u l=1u
+
+* top current sources, 2 Iu a side
+XMT1 X1 PB VDD VDD sg13_hv_pmos w=2u l=4u
+XMT2 X1 PB VDD VDD sg13_hv_pmos w=2u l=4u
+XMT3 X2 PB VDD VDD sg13_hv_pmos w=2u l=4u
+XMT4 X2 PB VDD VDD sg13_hv_pmos w=2u l=4u
+
+* top cascodes
+XMC1 Y1 PC X1 VDD sg13_hv_pmos w=4u l=1u
+XMC2 GAP PC X2 VDD sg13_hv_pmos w=4u l=1u
+
+* bottom mirror at 0.4 V overdrive, input on the left branch
+XMM1 Z1 W1 VSS VSS sg13_hv_nmos w=1u l=4u
+XMM2 Z2 W1 VSS VSS sg13_hv_nmos w=1u l=4u
+XMC3 W1 NC Z1 VSS sg13_hv_nmos w=2u l=1u
+XMC4 GAN NC Z2 VSS sg13_hv_nmos w=2u l=1u
+
+* floating source on the left, a copy of the class-AB control
+XMF1 W1 ABP Y1 VDD sg13_hv_pmos w=2u l=1u
+XMF2 Y1 ABN W1 VSS sg13_hv_nmos w=2u l=1u
+
+* class-AB control between GAP and GAN
+XMA1 GAN ABP GAP VDD sg13_hv_pmos w=2u l=1u
+XMA2 GAP ABN GAN VSS sg13_hv_nmos w=2u l=1u
+
+* class-AB bias, Iu/2 a stack
+* Each stack copies one output device at a third of its width in series with half a control device,
+* so the output pair idles near 3 Iu while the control devices carry Iu/2.
+XMS1 ABN PB ABNS VDD sg13_hv_pmos w=2u l=4u
+XMS7 ABNS PB VDD VDD sg13_hv_pmos w=2u l=4u
+XMS2 ABN ABN ANS VSS sg13_hv_nmos w=1u l=1u
+XMS3 ANS ANS VSS VSS sg13_hv_nmos w=1u l=0.6u
+XMS4 ABP NB ABPS VSS sg13_hv_nmos w=2u l=8u
+XMS8 ABPS NB VSS VSS sg13_hv_nmos w=2u l=8u
+XMS5 ABP ABP APS VDD sg13_hv_pmos w=1u l=1u
+XMS6 APS APS VDD VDD sg13_hv_pmos w=2.67u l=0.6u
+.ends pb_input
