@@ -1,0 +1,90 @@
+punbuf loop: loop gain broken at INN, three input levels
+.include $ROOT/ip/punbuf.spice
+
+* defaults for a plain run, overridden by the row's cload and fast
+.param cload=100p fast=1
+
+.param lvl_low=0.2 lvl_mid={vdd/2} lvl_high={vdd-0.2}
+
+* loop break
+* 1 GH closes the loop at DC and opens it at every measured frequency, and the 1 F capacitor
+* drives INN from the test source, so the loop gain is -V(OUT)/V(INN).
+
+* DUT at 0.2 V
+Vdd_l vdd_l 0 {vdd}
+Vrs_l vrs_l 0 {vdd}
+Iref_l vrs_l iref_l 1u
+Vmode_l mode_src_l 0 {fast*vdd}
+Rmode_l mode_src_l mode_l 10k
+Vdac_l dac_l 0 {lvl_low}
+Rdac_l dac_l inp_l 10k
+Xlow vdd_l 0 iref_l mode_l inp_l inn_l out_l col_l punbuf
+Cload_l col_l 0 {cload}
+Lbrk_l out_l inn_l 1G
+Cbrk_l test_l inn_l 1
+Vtest_l test_l 0 DC 0 AC 1
+
+* DUT at VDD/2
+Vdd_m vdd_m 0 {vdd}
+Vrs_m vrs_m 0 {vdd}
+Iref_m vrs_m iref_m 1u
+Vmode_m mode_src_m 0 {fast*vdd}
+Rmode_m mode_src_m mode_m 10k
+Vdac_m dac_m 0 {lvl_mid}
+Rdac_m dac_m inp_m 10k
+Xmid vdd_m 0 iref_m mode_m inp_m inn_m out_m col_m punbuf
+Cload_m col_m 0 {cload}
+Lbrk_m out_m inn_m 1G
+Cbrk_m test_m inn_m 1
+Vtest_m test_m 0 DC 0 AC 1
+
+* DUT at VDD-0.2 V
+Vdd_h vdd_h 0 {vdd}
+Vrs_h vrs_h 0 {vdd}
+Iref_h vrs_h iref_h 1u
+Vmode_h mode_src_h 0 {fast*vdd}
+Rmode_h mode_src_h mode_h 10k
+Vdac_h dac_h 0 {lvl_high}
+Rdac_h dac_h inp_h 10k
+Xhigh vdd_h 0 iref_h mode_h inp_h inn_h out_h col_h punbuf
+Cload_h col_h 0 {cload}
+Lbrk_h out_h inn_h 1G
+Cbrk_h test_h inn_h 1
+Vtest_h test_h 0 DC 0 AC 1
+
+.save v(out_l) v(inn_l) v(out_m) v(inn_m) v(out_h) v(inn_h)
+.ac dec 50 10 1G
+
+.control
+run
+
+let gain_l = -v(out_l) / v(inn_l)
+let gain_m = -v(out_m) / v(inn_m)
+let gain_h = -v(out_h) / v(inn_h)
+let gain_db_l = db(gain_l)
+let gain_db_m = db(gain_m)
+let gain_db_h = db(gain_h)
+let phase_l = 180 / pi * cph(gain_l)
+let phase_m = 180 / pi * cph(gain_m)
+let phase_h = 180 / pi * cph(gain_h)
+
+* last unity crossing
+* With no crossing in the sweep the measures fail, and so does the run.
+meas ac ugf_low when gain_db_l=0 fall=last
+meas ac ugf_mid when gain_db_m=0 fall=last
+meas ac ugf_high when gain_db_h=0 fall=last
+meas ac phase_low find phase_l when gain_db_l=0 fall=last
+meas ac phase_mid find phase_m when gain_db_m=0 fall=last
+meas ac phase_high find phase_h when gain_db_h=0 fall=last
+
+let pm = 180 + phase_low
+let ugf_mhz = 1e-6 * ugf_low
+print pm ugf_mhz
+let pm = 180 + phase_mid
+let ugf_mhz = 1e-6 * ugf_mid
+print pm ugf_mhz
+let pm = 180 + phase_high
+let ugf_mhz = 1e-6 * ugf_high
+print pm ugf_mhz
+.endc
+.end
