@@ -7,22 +7,23 @@ XMN2 X2 INP TN VSS sg13_hv_nmos w=40u l=1u
 XMTN1 TN NB VSS VSS sg13_hv_nmos w=2u l=8u
 XMTN2 TN NB VSS VSS sg13_hv_nmos w=2u l=8u
 * Below NC the switches take the tail from both top nodes alike, so the branches keep Iu.
-XMWN1 X1 NC TN VSS sg13_hv_nmos w=10u l=1u
-XMWN2 X2 NC TN VSS sg13_hv_nmos w=10u l=1u
+* Their split error is offset in the PMOS-only region, hence the large area.
+XMWN1 X1 NC TN VSS sg13_hv_nmos w=20u l=4u
+XMWN2 X2 NC TN VSS sg13_hv_nmos w=20u l=4u
 
 * PMOS pair, WL = 32 um^2
 XMP1 Z1 INN TP VDD sg13_hv_pmos w=32u l=1u
 XMP2 Z2 INP TP VDD sg13_hv_pmos w=32u l=1u
 XMTP1 TP PB VDD VDD sg13_hv_pmos w=2u l=4u
 XMTP2 TP PB VDD VDD sg13_hv_pmos w=2u l=4u
-XMWP1 Z1 PC TP VDD sg13_hv_pmos w=8u l=1u
-XMWP2 Z2 PC TP VDD sg13_hv_pmos w=8u l=1u
+XMWP1 Z1 PC TP VDD sg13_hv_pmos w=16u l=4u
+XMWP2 Z2 PC TP VDD sg13_hv_pmos w=16u l=4u
 
-* top current sources, 2 Iu a side
-XMT1 X1 PB VDD VDD sg13_hv_pmos w=2u l=4u
-XMT2 X1 PB VDD VDD sg13_hv_pmos w=2u l=4u
-XMT3 X2 PB VDD VDD sg13_hv_pmos w=2u l=4u
-XMT4 X2 PB VDD VDD sg13_hv_pmos w=2u l=4u
+* top current sources, 2 Iu a side, large for matching in the PMOS-only region
+XMT1 X1 PB VDD VDD sg13_hv_pmos w=4u l=8u
+XMT2 X1 PB VDD VDD sg13_hv_pmos w=4u l=8u
+XMT3 X2 PB VDD VDD sg13_hv_pmos w=4u l=8u
+XMT4 X2 PB VDD VDD sg13_hv_pmos w=4u l=8u
 
 * top cascodes
 XMC1 Y1 PC X1 VDD sg13_hv_pmos w=4u l=1u
