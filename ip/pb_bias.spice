@@ -9,8 +9,8 @@ XMR3 ECO NB VSS VSS sg13_hv_nmos w=1u l=8u
 XMR4 ECO NB VSS VSS sg13_hv_nmos w=1u l=8u
 XMR5 ECO NB VSS VSS sg13_hv_nmos w=1u l=8u
 XMS1 IREF MODEB ECO VSS sg13_hv_nmos w=2u l=0.45u
-* pin isolation, 1 mV at IREF, filters NB with the gates
-XRF IREF NB VSS rsil w=0.5u l=10u
+* NB joins IREF through an always-on switch, which carries only gate current
+XMJ IREF VDD NB VSS sg13_hv_nmos w=1u l=0.45u
 
 * mode inverter
 XMI1 MODEB MODE VSS VSS sg13_hv_nmos w=0.5u l=0.45u

@@ -19,11 +19,11 @@ XMTP2 TP PB VDD VDD sg13_hv_pmos w=2u l=4u
 XMWP1 Z1 PC TP VDD sg13_hv_pmos w=16u l=4u
 XMWP2 Z2 PC TP VDD sg13_hv_pmos w=16u l=4u
 
-* top current sources, 2 Iu a side, large for matching in the PMOS-only region
-XMT1 X1 PB VDD VDD sg13_hv_pmos w=4u l=8u
-XMT2 X1 PB VDD VDD sg13_hv_pmos w=4u l=8u
-XMT3 X2 PB VDD VDD sg13_hv_pmos w=4u l=8u
-XMT4 X2 PB VDD VDD sg13_hv_pmos w=4u l=8u
+* top current sources, 2 Iu a side; a larger 4u/8u area added pole delay and 100 pF rang
+XMT1 X1 PB VDD VDD sg13_hv_pmos w=2u l=4u
+XMT2 X1 PB VDD VDD sg13_hv_pmos w=2u l=4u
+XMT3 X2 PB VDD VDD sg13_hv_pmos w=2u l=4u
+XMT4 X2 PB VDD VDD sg13_hv_pmos w=2u l=4u
 
 * top cascodes
 XMC1 Y1 PC X1 VDD sg13_hv_pmos w=4u l=1u
