@@ -58,33 +58,15 @@ Vtest_h test_h 0 DC 0 AC 1
 .control
 run
 
+* Each DUT's loop gain goes to its own file as frequency, real and imaginary parts; the post
+* script benches/loop_pm.py finds the last 0 dB crossing and prints pm (deg) and ugf_mhz.
+set wr_singlescale
+unset wr_vecnames
 let gain_l = -v(out_l) / v(inn_l)
 let gain_m = -v(out_m) / v(inn_m)
 let gain_h = -v(out_h) / v(inn_h)
-let gain_db_l = db(gain_l)
-let gain_db_m = db(gain_m)
-let gain_db_h = db(gain_h)
-let phase_l = 180 / pi * cph(gain_l)
-let phase_m = 180 / pi * cph(gain_m)
-let phase_h = 180 / pi * cph(gain_h)
-
-* last unity crossing
-* With no crossing in the sweep the measures fail, and so does the run.
-meas ac ugf_low when gain_db_l=0 fall=last
-meas ac ugf_mid when gain_db_m=0 fall=last
-meas ac ugf_high when gain_db_h=0 fall=last
-meas ac phase_low find phase_l when gain_db_l=0 fall=last
-meas ac phase_mid find phase_m when gain_db_m=0 fall=last
-meas ac phase_high find phase_h when gain_db_h=0 fall=last
-
-let pm = 180 + phase_low
-let ugf_mhz = 1e-6 * ugf_low
-print pm ugf_mhz
-let pm = 180 + phase_mid
-let ugf_mhz = 1e-6 * ugf_mid
-print pm ugf_mhz
-let pm = 180 + phase_high
-let ugf_mhz = 1e-6 * ugf_high
-print pm ugf_mhz
+wrdata loop_low.txt real(gain_l) imag(gain_l)
+wrdata loop_mid.txt real(gain_m) imag(gain_m)
+wrdata loop_high.txt real(gain_h) imag(gain_h)
 .endc
 .end

@@ -1,0 +1,101 @@
+"""Phase margin and unity-gain frequency of the loop bench, one pair a DUT.
+
+The loop deck writes, for each DUT, the loop gain T = -V(OUT)/V(INN) as three columns:
+frequency in Hz, real part, imaginary part. The margin is taken at the last downward
+0 dB crossing. The phase is unwrapped along the sweep from its lowest frequency, whose
+phase is taken in (-270, 90] degrees: a loop gain of the usual sign starts near 0 (or
+-90 with an integrator), and one inverted at low frequency starts at -180. A loop whose
+phase runs past -180 before the crossing therefore gets a negative margin and is never
+folded back into a positive one.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+GAINS = ("loop_low.txt", "loop_mid.txt", "loop_high.txt")
+MINIMUM_POINTS = 3
+
+
+class LoopError(Exception):
+    pass
+
+
+def read_gain(path):
+    """Frequencies and complex loop gain from a file of wrdata's three columns."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LoopError(f"{path}: cannot read ({error.strerror})") from None
+
+    frequencies, gains = [], []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3:
+            raise LoopError(f"{path}:{number}: expected 3 columns, found {len(fields)}")
+        try:
+            frequency, real, imaginary = (float(field) for field in fields)
+        except ValueError:
+            raise LoopError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in (frequency, real, imaginary)):
+            raise LoopError(f"{path}:{number}: non-finite value in {line.strip()!r}")
+        if real == 0.0 and imaginary == 0.0:
+            raise LoopError(f"{path}:{number}: zero loop gain has no phase")
+        frequencies.append(frequency)
+        gains.append(complex(real, imaginary))
+
+    if len(frequencies) < MINIMUM_POINTS:
+        raise LoopError(f"{path}: {len(frequencies)} points, at least {MINIMUM_POINTS} needed")
+    if frequencies[0] <= 0.0 or any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise LoopError(f"{path}: frequency is not positive and rising")
+    return np.array(frequencies), np.array(gains)
+
+
+def phase_margin(frequencies, gains):
+    """(phase margin in degrees, unity-gain frequency in Hz) at the last downward 0 dB crossing."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    magnitude_db = 20.0 * np.log10(np.abs(gains))
+
+    downward = np.nonzero((magnitude_db[:-1] >= 0.0) & (magnitude_db[1:] < 0.0))[0]
+    if downward.size == 0:
+        raise LoopError("the loop gain never falls through 0 dB in the sweep")
+    k = int(downward[-1])
+
+    phase = np.degrees(np.unwrap(np.angle(gains)))
+    # lowest-frequency phase into (-270, 90]
+    phase -= 360.0 * math.ceil((phase[0] - 90.0) / 360.0)
+
+    # linear in log frequency between the two samples either side
+    fraction = magnitude_db[k] / (magnitude_db[k] - magnitude_db[k + 1])
+    log_f = math.log10(frequencies[k]) + fraction * (math.log10(frequencies[k + 1]) - math.log10(frequencies[k]))
+    phase_at_unity = phase[k] + fraction * (phase[k + 1] - phase[k])
+    return 180.0 + phase_at_unity, 10.0 ** log_f
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("loop_pm: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    # every file is read before any figure is printed, so a bad one leaves none
+    try:
+        figures = [phase_margin(*read_gain(Path(folder) / name)) for name in GAINS]
+    except LoopError as error:
+        print(f"loop_pm: {error}", file=sys.stderr)
+        return 1
+
+    for margin, unity in figures:
+        print(f"pm = {margin:.3f}")
+        print(f"ugf_mhz = {unity * 1e-6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
