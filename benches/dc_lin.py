@@ -1,11 +1,12 @@
 """DC linearity of the column: largest deviation from the best-fit line, in mV."""
 
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from wrdata import read_columns
 
 SWEEPS = ("dc_lin_fast.txt", "dc_lin_eco.txt")
 MINIMUM_POINTS = 3
@@ -17,26 +18,9 @@ class SweepError(Exception):
 
 def read_sweep(path):
     """Input and column voltages from a file of wrdata's two columns."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SweepError(f"{path}: cannot read ({error.strerror})") from None
-
-    inputs, columns = [], []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise SweepError(f"{path}:{number}: expected 2 columns, found {len(fields)}")
-        try:
-            value_in, value_col = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise SweepError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not (math.isfinite(value_in) and math.isfinite(value_col)):
-            raise SweepError(f"{path}:{number}: non-finite value in {line.strip()!r}")
-        inputs.append(value_in)
-        columns.append(value_col)
+    rows = read_columns(path, 2, SweepError)
+    inputs = [value_in for value_in, _ in rows]
+    columns = [value_col for _, value_col in rows]
 
     if len(inputs) < MINIMUM_POINTS:
         raise SweepError(f"{path}: {len(inputs)} points, at least {MINIMUM_POINTS} needed")

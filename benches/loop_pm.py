@@ -16,6 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
+from wrdata import read_columns
+
 GAINS = ("loop_low.txt", "loop_mid.txt", "loop_high.txt")
 MINIMUM_POINTS = 3
 
@@ -26,26 +28,10 @@ class LoopError(Exception):
 
 def read_gain(path):
     """Frequencies and complex loop gain from a file of wrdata's three columns."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LoopError(f"{path}: cannot read ({error.strerror})") from None
-
     frequencies, gains = [], []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 3:
-            raise LoopError(f"{path}:{number}: expected 3 columns, found {len(fields)}")
-        try:
-            frequency, real, imaginary = (float(field) for field in fields)
-        except ValueError:
-            raise LoopError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in (frequency, real, imaginary)):
-            raise LoopError(f"{path}:{number}: non-finite value in {line.strip()!r}")
+    for frequency, real, imaginary in read_columns(path, 3, LoopError):
         if real == 0.0 and imaginary == 0.0:
-            raise LoopError(f"{path}:{number}: zero loop gain has no phase")
+            raise LoopError(f"{path}: zero loop gain at {frequency:g} Hz has no phase")
         frequencies.append(frequency)
         gains.append(complex(real, imaginary))
 

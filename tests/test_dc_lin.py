@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import subprocess
@@ -8,12 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import dc_lin
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "dc_lin.py"
-
-_spec = importlib.util.spec_from_file_location("dc_lin", SCRIPT)
-dc_lin = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(dc_lin)
 
 STEP = 0.01
 INPUTS = np.arange(301) * STEP + 0.15

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import subprocess
@@ -8,12 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import loop_pm
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "loop_pm.py"
-
-_spec = importlib.util.spec_from_file_location("loop_pm", SCRIPT)
-loop_pm = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(loop_pm)
 
 # the loop deck's sweep: 50 points a decade, 10 Hz to 1 GHz
 FREQUENCIES = np.logspace(1, 9, 401)
