@@ -3,10 +3,12 @@
 The loop deck writes, for each DUT, the loop gain T = -V(OUT)/V(INN) as three columns:
 frequency in Hz, real part, imaginary part. The margin is taken at the last downward
 0 dB crossing. The phase is unwrapped along the sweep from its lowest frequency, whose
-phase is taken in (-270, 90] degrees: a loop gain of the usual sign starts near 0 (or
--90 with an integrator), and one inverted at low frequency starts at -180. A loop whose
-phase runs past -180 before the crossing therefore gets a negative margin and is never
-folded back into a positive one.
+phase is taken in (-270, 90] degrees, so a loop whose phase runs past -180 before the
+crossing gets a negative margin and is never folded back into a positive one.
+
+The buffer's loop gain starts near 0 degrees, or near -90 where the first pole lies below
+the sweep. One that starts beyond -135 has the wrong sign at low frequency, which means an
+internal positive feedback, and it fails whatever its margin at the crossing.
 """
 
 import math
@@ -20,6 +22,7 @@ from wrdata import read_columns
 
 GAINS = ("loop_low.txt", "loop_mid.txt", "loop_high.txt")
 MINIMUM_POINTS = 3
+LOWEST_START_DEG = -135.0
 
 
 class LoopError(Exception):
@@ -56,6 +59,9 @@ def phase_margin(frequencies, gains):
     phase = np.degrees(np.unwrap(np.angle(gains)))
     # lowest-frequency phase into (-270, 90]
     phase -= 360.0 * math.ceil((phase[0] - 90.0) / 360.0)
+    if phase[0] <= LOWEST_START_DEG:
+        raise LoopError(f"the loop gain is inverted at {frequencies[0]:g} Hz "
+                        f"(phase {phase[0]:.1f} deg, {magnitude_db[0]:.1f} dB)")
 
     # linear in log frequency between the two samples either side
     fraction = magnitude_db[k] / (magnitude_db[k] - magnitude_db[k + 1])

@@ -37,11 +37,16 @@ XMC4 GAN NC Z2 VSS sg13_hv_nmos w=2u l=1u
 
 * floating source on the left, a copy of the class-AB control
 XMF1 W1 ABP Y1 VDD sg13_hv_pmos w=2u l=1u
-XMF2 Y1 ABN W1 VSS sg13_hv_nmos w=2u l=1u
+XMF2 Y1C ABN W1 VSS sg13_hv_nmos w=2u l=1u
+XMF3 Y1 PC Y1C VSS sg13_hv_nmos w=2u l=1u
 
 * class-AB control between GAP and GAN
+* The NMOS carries a cascode on PC. With 2.5 V across it alone, its impact-ionisation current
+* out of GAP made the GAP/GAN pair a negative resistance at 3.6 V, and the loop gain was
+* inverted below 1 kHz.
 XMA1 GAN ABP GAP VDD sg13_hv_pmos w=2u l=1u
-XMA2 GAP ABN GAN VSS sg13_hv_nmos w=2u l=1u
+XMA2 GAPC ABN GAN VSS sg13_hv_nmos w=2u l=1u
+XMA3 GAP PC GAPC VSS sg13_hv_nmos w=2u l=1u
 
 * class-AB bias, Iu/2 a stack
 * Each stack copies one output device at a third of its width in series with half a control device,

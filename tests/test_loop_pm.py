@@ -66,17 +66,26 @@ def test_three_pole_loop_past_minus_180_gives_a_negative_margin():
     assert pm == pytest.approx(expected_pm, abs=0.3)
 
 
-def test_loop_inverted_at_low_frequency_starts_at_minus_180():
-    # -A0 / ((1 - s/pr)(1 + s/p2)): the phase runs from -180 up to -90, then the second pole
+def test_loop_inverted_at_low_frequency_fails():
+    # -A0 / ((1 - s/pr)(1 + s/p2)): -180 deg at low frequency, a healthy-looking 89 deg at unity
     def response(f):
         s = 1j * f
         return -1e4 / ((1 - s / 10.0) * (1 + s / 5e6))
 
+    with pytest.raises(loop_pm.LoopError, match="inverted"):
+        loop_pm.phase_margin(FREQUENCIES, response(FREQUENCIES))
+
+
+def test_start_just_inside_the_sign_bound_passes():
+    # an integrator and a pole at 12 Hz: the sweep starts at -129.8 deg
+    def response(f):
+        s = 1j * f
+        return 1e3 / (s * (1 + s / 12.0))
+
     unity = unity_of(response)
-    expected_pm = 180.0 - 180.0 + math.degrees(math.atan(unity / 10.0)) - math.degrees(math.atan(unity / 5e6))
+    expected_pm = 90.0 - math.degrees(math.atan(unity / 12.0))
     pm, _ = loop_pm.phase_margin(FREQUENCIES, response(FREQUENCIES))
     assert pm == pytest.approx(expected_pm, abs=0.3)
-    assert 0 < pm < 180
 
 
 def test_integrator_keeps_its_minus_90():
