@@ -129,12 +129,34 @@ full turn into the figure.
 The deck now only writes the loop gain (frequency, real and imaginary part) for
 each DUT, and a post script (benches/loop_pm.py, with tests in
 tests/test_loop_pm.py) unwraps the phase, anchors the lowest-frequency phase in
-(-270, 90] degrees and takes the margin at the last downward 0 dB crossing. The
-same corner now reads 57.6 to 82.7 degrees in economy mode, and the worst case
-is unchanged, 46.6 degrees at ff_hot, 100 pF, fast mode
-(`signoff sim signoff/punbuf.toml loop --corner ff_hot`).
+(-270, 90] degrees and takes the margin at the last downward 0 dB crossing.
 
-Why the economy-mode loop gain is inverted below 1 kHz at ff_hot is not known.
-The operating point there is normal (both boost devices off, the comparator
-nodes near their rails), and the transient benches at ff_hot in economy mode
-settle. It is left open.
+Loop gain inverted at low frequency at 3.6 V
+--------------------------------------------
+
+With the margin read correctly, the economy-mode loop gain at ff_hot still
+started at -180 degrees (119 dB at 1 Hz). Only two things were needed for it:
+VDD at 3.6 V (it also showed with the typical models at 3.6 V, not at 3.3 V)
+and economy mode. With the loop broken, 1 A of AC current into GAP met
+-530 Mohm at 10 Hz: the node pair GAP/GAN was a negative resistance. Probes of
+the class-AB control showed the cause. The NMOS between GAP and GAN had about
+2.5 V across it, and its drain current rose 0.1 % more than its source current
+when GAN moved: impact ionisation sends a bulk current out of GAP that GAN
+controls through that device. At the tiny output conductances of the cascoded
+mirror, this outweighs everything else at the node, so the open loop had a
+right-half-plane pole and an inverted DC gain. The closed loop still settled,
+which is why the transient benches did not show it.
+
+Fix: a cascode on PC in series with the NMOS of the class-AB control, and the
+same in its floating-source copy, so the NMOS sees about 1.1 V. At ff_hot the
+loop gain at 10 Hz now lies between -0.2 and -11 degrees in every case. The
+post script now refuses a loop gain that starts beyond -135 degrees (a wrong
+sign at low frequency) whatever its margin at the crossing; with the old
+circuit it fails the stability row with "inverted at 10 Hz".
+
+Cost: the economy-mode offset at tt moved by about -0.7 mV in mean, with sigma
+up 0.15 to 0.4 mV; the worst is now -10.7 mV against 12 mV. The worst phase
+margin, at ff_hot, 100 pF, fast mode, went from 46.6 to 45.3 degrees (a cascode
+of l = 0.45 um gave 46.0 degrees and the same offset). Figures from
+`signoff sim signoff/punbuf.toml offset --corner tt` and
+`signoff sim signoff/punbuf.toml loop --corner ff_hot` on commit 6173d4b.

@@ -65,8 +65,8 @@ corners are closed, and the pending list says which are not met yet.
        sign-off corner.
      - serious
      - Corner ss_hot (ss, 3.0 V, 85 C, wcs) is a locked corner.
-     - Every row at ss_hot; settle_fast at ss_hot is not met yet and is listed
-       as pending.
+     - Every row at ss_hot; settle_fast and settle_eco_fall at ss_hot (and
+       settle_fast_fall at ss_cold) are not met yet and are listed as pending.
    * - R6
      - The offset rows named no mode, but economy mode sets them.
      - minor
@@ -147,6 +147,7 @@ transistor cut.
      - serious
      - Rc was raised to about 600 ohm (fast) instead of the idle current, and
        the pairs were widened for gm/I. Stability is met at every corner (worst
-       46.6 degrees at ff_hot, 100 pF, fast mode, in the signoff run on commit
-       a5d5b1b, and the same after the loop bench's phase fix).
+       45.3 degrees at ff_hot, 100 pF, fast mode, by
+       ``signoff sim signoff/punbuf.toml loop`` at each corner on commit
+       6173d4b; the margin is thin).
      - stability; settle_fast_* for the cost in tail time.

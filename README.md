@@ -43,28 +43,28 @@ enough at 100 pF (doc/design_notes.rst, "Boost hunting at 100 pF").
 ## Results
 
 This is the first transistor cut, on the schematic with estimated wire loads.
-The worst figure over the four sign-off corners (tt, ss_cold, ss_hot, ff_hot)
-comes from the signoff run on commit a5d5b1b; the typical figure from
-`signoff sim signoff/punbuf.toml BENCH --corner tt` on the same commit, except
-stability, which was re-run with the loop bench's phase post script.
+Every figure comes from `signoff sim signoff/punbuf.toml BENCH --corner C`,
+one bench at one corner, on commit 6173d4b; the worst corner is the worst of
+the four sign-off corners (tt, ss_cold, ss_hot, ff_hot). CI runs the whole
+`signoff run` on every commit.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| function_tt, function (error at window end) | 5 mV | 0.075 mV | 0.656 mV (ss_hot) | met |
-| settle_fast_rise | 2.5 us | 1.84 us | 3.06 us (ss_hot) | unmet at ss_hot, pending |
-| settle_fast_fall | 2.5 us | 2.43 us | 3.51 us (ss_hot) | unmet at ss_hot, pending |
-| settle_eco_rise | 6.0 us | 3.16 us | 5.31 us | met |
-| settle_eco_fall | 6.0 us | 4.83 us | 6.73 us (ss_hot) | unmet at ss_hot, pending |
-| settle_fast stretch | 1.5 us | 1.84, 2.43 us | | missed |
-| iq_fast (tt only) | 16 uA | 12.9 to 13.9 uA | | met |
-| iq_eco (tt only) | 7 uA | 5.28 to 5.83 uA | | met |
-| iq_eco stretch | 4 uA | 5.28 to 5.83 uA | | missed |
-| linearity | 2 mV | 0.018 mV | 0.073 mV (ff_hot) | met |
-| offset, mean plus 3 sigma, 30 samples at tt | 12 mV | 8.95 mV (fast), -9.49 mV (eco) | | met |
-| stability (phase margin) | 45 deg | 53.2 deg | 46.6 deg (ff_hot, 100 pF, fast) | met |
-| startup | 20 us | 0.96 to 3.38 us | 4.21 us (ss_hot) | met |
+| function_tt, function (error at window end) | 5 mV | 0.074 mV | 0.658 mV (ss_hot) | met |
+| settle_fast_rise | 2.5 us | 1.78 us | 3.15 us (ss_hot) | unmet at ss_hot, pending |
+| settle_fast_fall | 2.5 us | 2.43 us | 3.51 us (ss_hot), 2.52 us (ss_cold) | unmet at ss_hot and ss_cold, pending |
+| settle_eco_rise | 6.0 us | 3.12 us | 5.33 us (ss_hot) | met |
+| settle_eco_fall | 6.0 us | 4.82 us | 6.73 us (ss_hot) | unmet at ss_hot, pending |
+| settle_fast stretch | 1.5 us | 1.78, 2.43 us | | missed |
+| iq_fast (tt only) | 16 uA | 12.7 to 13.5 uA | | met |
+| iq_eco (tt only) | 7 uA | 5.19 to 5.62 uA | | met |
+| iq_eco stretch | 4 uA | 5.19 to 5.62 uA | | missed |
+| linearity | 2 mV | 0.019 mV | 0.076 mV (ff_hot) | met |
+| offset, mean plus 3 sigma, 30 samples at tt | 12 mV | 8.95 mV (fast), -10.74 mV (eco) | | met |
+| stability (phase margin) | 45 deg | 51.3 deg | 45.3 deg (ff_hot, 100 pF, fast) | met, thin |
+| startup | 20 us | 0.97 to 3.44 us | 4.40 us (ss_hot) | met |
 | model_agreement | 10 % | | | not built, pending |
-| fault comparator_threshold | caught by iq_fast | | | caught |
+| fault comparator_threshold | caught by iq_fast | | | caught in CI |
 
 signoff/pending lists every unmet row and every part not built yet (the
 model, the layout, the drawn configuration, two faults, the datasheet and the
