@@ -76,26 +76,17 @@ def test_loop_inverted_at_low_frequency_fails():
         loop_pm.phase_margin(FREQUENCIES, response(FREQUENCIES))
 
 
-def test_start_just_inside_the_sign_bound_passes():
-    # an integrator and a pole at 12 Hz: the sweep starts at -129.8 deg
+@pytest.mark.parametrize("gain, pole", [(1e6, 2e6), (1e3, 12.0)],
+                         ids=["starts_at_minus_90", "starts_just_inside_the_sign_bound"])
+def test_integrator_with_a_pole_gives_its_margin(gain, pole):
+    # 1/s-like loop with a second pole: the first phase is near -90, not +270; with the pole
+    # at 12 Hz the sweep starts at -129.8 deg, just inside the -135 deg sign bound
     def response(f):
         s = 1j * f
-        return 1e3 / (s * (1 + s / 12.0))
+        return gain / (s * (1 + s / pole))
 
     unity = unity_of(response)
-    expected_pm = 90.0 - math.degrees(math.atan(unity / 12.0))
-    pm, _ = loop_pm.phase_margin(FREQUENCIES, response(FREQUENCIES))
-    assert pm == pytest.approx(expected_pm, abs=0.3)
-
-
-def test_integrator_keeps_its_minus_90():
-    # 1/s-like loop with a second pole: the first phase is -90, not +270
-    def response(f):
-        s = 1j * f
-        return 1e6 / (s * (1 + s / 2e6))
-
-    unity = unity_of(response)
-    expected_pm = 90.0 - math.degrees(math.atan(unity / 2e6))
+    expected_pm = 90.0 - math.degrees(math.atan(unity / pole))
     pm, _ = loop_pm.phase_margin(FREQUENCIES, response(FREQUENCIES))
     assert pm == pytest.approx(expected_pm, abs=0.3)
 
