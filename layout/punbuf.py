@@ -9,9 +9,11 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 from bias import draw_bias
+from input import draw_input
+from out import draw_out
 from parts import Drawing, finish
 
-BLOCKS = {"pb_bias": draw_bias}
+BLOCKS = {"pb_bias": draw_bias, "pb_out": draw_out, "pb_input": draw_input}
 
 
 def build(name):

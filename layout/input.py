@@ -1,0 +1,336 @@
+# pb_input: input pairs, folded stacked mirror and class-AB control
+from collections import defaultdict
+
+from parts import GATE_TAB, Drawing, box
+
+RAIL = 1.5
+PITCH = 0.6
+FINGER_GAP = 0.3
+GROUP_GAP = 1.0
+TAB_GAP = 1.2
+LANE_GAP = 1.4
+GATE_LINE = 0.42
+
+# Vertical Metal1 lanes beside the devices join the tracks of one net across the
+# rows, from the outer edge inwards. Nets that share a lane never overlap in y.
+# Bias and supply nets run between X1 and X2, Z1 and Z2, and GAP and GAN. Each of
+# these pairs then couples by 3.1 fF at most in extraction, against 9 to 15 fF side by side.
+LEFT_LANES = [["INN"], ["INP"], ["NB", "PB"], ["X1"], ["TN", "TP"], ["X2"], ["VSS", "VDD"]]
+RIGHT_LANES = [["Z1"], ["ABN"], ["Z2"], ["ABP"], ["W1"], ["NC", "PC"]]
+
+# Metal2 tracks between the control rows, bottom to top
+MIDDLE = ["INP", "INN", "NB", "Z1", "NC", "Z2", "GAN", "ABN",
+          "W1", "Y1", "PC", "GAP", "X2", "ABP", "X1", "PB"]
+PORTS = ["INP", "INN", "NB", "PB", "NC", "PC", "GAP", "GAN"]
+
+
+def draw_input(cell, origin=(0.0, 0.0)):
+    # finger rows: PCell, w, l, pattern of the two sides A and B and dummies D
+    nmos_pair = ("nmosHV", 10, 1, "DABBAABBAD")
+    nmos_switch = ("nmosHV", 10, 4, "DABBAD")
+    pmos_pair = ("pmosHV", 8, 1, "DABBAABBAD")
+    pmos_switch = ("pmosHV", 8, 4, "DABBAD")
+
+    # upright rows: name, PCell, w, l, rotation (90 source down, 270 source up), gate side
+    tails = [
+        ("DT1", "nmosHV", 2, 8, 90, "left"),
+        ("XMTN1", "nmosHV", 2, 8, 90, "left"),
+        ("XMS8", "nmosHV", 2, 8, 90, "left"),
+        ("XMS4", "nmosHV", 2, 8, 270, "left"),
+        ("XMTN2", "nmosHV", 2, 8, 90, "left"),
+        ("DT2", "nmosHV", 2, 8, 90, "right"),
+    ]
+    mirror = [
+        ("DM1", "nmosHV", 0.5, 4, 90, "left"),
+        ("XMM1a", "nmosHV", 0.5, 4, 90, "left"),
+        ("XMM2a", "nmosHV", 0.5, 4, 90, "left"),
+        ("XMM2b", "nmosHV", 0.5, 4, 90, "left"),
+        ("XMM1b", "nmosHV", 0.5, 4, 90, "left"),
+        ("DM2", "nmosHV", 0.5, 4, 90, "right"),
+    ]
+    nmos_bias = [
+        ("XMS3", "nmosHV", 1, 0.6, 90, "right"),
+        ("XMS2", "nmosHV", 1, 1, 270, "right"),
+    ]
+    nmos_control = [
+        ("XMF2", "nmosHV", 2, 1, 270, "left"),
+        ("XMF3", "nmosHV", 2, 1, 90, "right"),
+        ("XMC3", "nmosHV", 2, 1, 270, "right"),
+        ("XMC4", "nmosHV", 2, 1, 270, "right"),
+        ("XMA2", "nmosHV", 2, 1, 270, "left"),
+        ("XMA3", "nmosHV", 2, 1, 90, "right"),
+    ]
+    pmos_control = [
+        ("XMC1", "pmosHV", 4, 1, 90, "left"),
+        ("XMC2", "pmosHV", 4, 1, 90, "left"),
+        ("XMF1", "pmosHV", 2, 1, 90, "left"),
+        ("XMA1", "pmosHV", 2, 1, 90, "left"),
+    ]
+    sources = [
+        ("DP1", "pmosHV", 2, 4, 270, "left"),
+        ("XMT1", "pmosHV", 2, 4, 270, "left"),
+        ("XMT3", "pmosHV", 2, 4, 270, "left"),
+        ("XMTP1", "pmosHV", 2, 4, 270, "left"),
+        ("XMS7", "pmosHV", 2, 4, 270, "left"),
+        ("XMS1", "pmosHV", 2, 4, 90, "left"),
+        ("XMTP2", "pmosHV", 2, 4, 270, "left"),
+        ("XMT4", "pmosHV", 2, 4, 270, "left"),
+        ("XMT2", "pmosHV", 2, 4, 270, "left"),
+        ("DP2", "pmosHV", 2, 4, 270, "right"),
+    ]
+    pmos_bias = [
+        ("XMS5", "pmosHV", 1, 1, 90, "left"),
+        ("XMS6", "pmosHV", 2.67, 0.6, 270, "left"),
+    ]
+
+    d = Drawing(cell, origin)
+    m = {}
+    gate = {}
+    taps = defaultdict(list)
+    lane = {net: PITCH * (i + 1) for i, nets in enumerate(LEFT_LANES) for net in nets}
+
+    def upright(table, x, y, gap, align="left"):
+        if align == "right":
+            x -= sum(row[2] for row in table) + gap * (len(table) - 1)
+        for name, kind, w, l, rot, side in table:
+            m[name] = d.mos(name, kind, x, y, w, l, rot=rot)
+            gate[name] = d.gate_contact(m[name], side)[0]
+            x = m[name].activ.right + gap
+        return max(m[row[0]].activ.top for row in table)
+
+    # Fingers keep the PCell's own orientation (width along y), so their strips
+    # run upright under the Metal2 tracks that cross the row.
+    def fingers(prefix, row, x, y):
+        kind, w, l, pattern = row
+        placed = []
+        for i, side in enumerate(pattern):
+            device = d.mos(f"{prefix}{i}", kind, x, y, w, l, rot=0)
+            placed.append((side, device))
+            x = device.activ.right + FINGER_GAP
+        return placed
+
+    def tap(net, x, y):
+        d.via(x, y)
+        taps[(net, y)].append(x)
+
+    def stub(name, side, net, y):
+        tap(net, d.stub(m[name], side, y), y)
+
+    def out_lane(name, side, lane_side, net, y):
+        tap(net, d.to_lane(m[name], side, lane_side, y), y)
+
+    def gate_to(name, net, y):
+        tap(net, d.lane(gate[name].x, gate[name].y, y), y)
+
+    def apart(last, first):
+        if m[last].activ.right + 2 * GATE_TAB + 1.0 > m[first].activ.left:
+            raise RuntimeError(f"pb_input: {last} runs into {first}")
+
+    def gate_line(first, last):
+        d.wire("Metal1", [(gate[first].x, gate[first].y), (gate[last].x, gate[last].y)])
+
+    def wire_fingers(group, source, drains, rail, gates, tracks):
+        """Sources, drains and dummies onto the tracks over the row, gates onto lines above or below."""
+        lines = defaultdict(list)
+        for i, (side, device) in enumerate(group):
+            strips = device.strips
+            if side == "D":
+                for strip in strips:
+                    tap(rail, strip.center().x, tracks[rail])
+                pad = d.gate_contact(device, "top")[0]
+                outer = strips[0] if i == 0 else strips[-1]
+                corner = outer.center().x
+                d.wire("Metal1", [(pad.x, pad.y), (corner, pad.y), (corner, device.activ.top - 0.13)])
+                continue
+            tap(source, strips[0].center().x, tracks[source])
+            tap(drains[side], strips[-1].center().x, tracks[drains[side]])
+            net, edge = gates[side]
+            lines[net].append(d.gate_contact(device, edge)[0])
+        for net, pads in lines.items():
+            d.wire("Metal1", [(pads[0].x, pads[0].y), (pads[-1].x, pads[-1].y)])
+            pad = pads[0] if lane[net] < pads[0].x else pads[-1]
+            tap(net, pad.x, pad.y)
+
+    # NMOS rows: tails and mirror on VSS, then the pair with its tail switches
+    x0 = lane["VSS"] + 1.2
+    tail_y = RAIL + 0.5
+    tail_top = upright(tails, x0, tail_y, TAB_GAP)
+    tail_top = max(tail_top, upright(nmos_bias, m["DT2"].activ.right + 2.0, tail_y, TAB_GAP))
+    tail_tracks = {net: tail_top + 0.7 + PITCH * i
+                   for i, net in enumerate(["W1", "TN", "Z1", "NB", "ABN", "Z2"])}
+    npair_y = max(tail_tracks.values()) + 0.7 + GATE_LINE
+    npair = fingers("MN", nmos_pair, x0, npair_y)
+    nswitch = fingers("MWN", nmos_switch, npair[-1][1].activ.right + GROUP_GAP, npair_y)
+    npair_top = max(device.activ.top for _, device in npair + nswitch)
+    over_npair = {"TN": npair_y + 0.6, "X1": npair_top - 3.0, "VSS": npair_top - 1.8, "X2": npair_top - 0.6}
+
+    # the finger rows set the block's width
+    x1 = nswitch[-1][1].activ.right + 0.3
+    width = x1 + 1.2 + PITCH * len(RIGHT_LANES)
+    for i, nets in enumerate(RIGHT_LANES):
+        for net in nets:
+            lane[net] = width - PITCH * (i + 1)
+    upright(mirror, x1 - 0.6, tail_y, TAB_GAP, align="right")
+    apart("XMS2", "DM1")
+
+    # control rows on either side of the middle tracks
+    ptap_y = npair_top + 0.9
+    ncontrol_y = ptap_y + 1.7
+    ncontrol_top = upright(nmos_control, x0, ncontrol_y, LANE_GAP)
+    middle = {net: ncontrol_top + 0.7 + PITCH * i for i, net in enumerate(MIDDLE)}
+    pcontrol_y = middle[MIDDLE[-1]] + 0.8
+    pcontrol_top = upright(pmos_control, x1 - 0.3, pcontrol_y, LANE_GAP, align="right")
+    apart("XMA3", "XMC1")
+
+    # PMOS rows: the pair with its tail switches, then the sources on VDD
+    ntap_y = pcontrol_top + 0.9
+    ppair_y = ntap_y + 1.9
+    ppair = fingers("MP", pmos_pair, x0, ppair_y)
+    pswitch = fingers("MWP", pmos_switch, ppair[-1][1].activ.right + GROUP_GAP, ppair_y)
+    if pswitch[-1][1].activ.right > x1 - 0.3:
+        raise RuntimeError("pb_input: the PMOS finger row is wider than the NMOS one")
+    ppair_top = max(device.activ.top for _, device in ppair + pswitch)
+    over_ppair = {"TP": ppair_y + 0.6, "Z1": ppair_top - 3.0, "VDD": ppair_top - 1.8, "Z2": ppair_top - 0.6}
+    source_tracks = {net: ppair_top + GATE_LINE + 0.7 + PITCH * i
+                     for i, net in enumerate(["X1", "TP", "X2", "ABP", "PB"])}
+    source_y = max(source_tracks.values()) + 0.7
+    source_top = upright(sources, x0, source_y, TAB_GAP)
+    source_top = max(source_top, upright(pmos_bias, m["DP2"].activ.right + 2.0, source_y, TAB_GAP))
+    if m["XMS6"].activ.right > x1 - 0.3:
+        raise RuntimeError("pb_input: XMS6 runs past the finger rows")
+    vdd_y = source_top + 0.72
+    height = vdd_y + RAIL
+    vss = RAIL / 2
+    vdd = vdd_y + RAIL / 2
+
+    # rails, ties, wells and thick oxide
+    # The inner tie rows keep every NMOS within 20 um of a substrate tie (LU.b).
+    # Each ThickGateOx box stays 0.27 um off the ties (TGO.a).
+    d.rect("Metal1", box(0, 0, width, RAIL))
+    d.rect("Metal1", box(0, vdd_y, width, height))
+    d.ties("ptap1", 0.5, 0.25, width - 1.0)
+    d.ties("ptap1", lane["VSS"] - 0.2, ptap_y, x1 + 0.7 - lane["VSS"])
+    well = box(lane["VDD"] - 0.5, pcontrol_y - 0.62, x1 + 0.8, vdd_y + 1.49)
+    d.rect("NWell", well)
+    d.ties("ntap1", lane["VDD"] - 0.2, ntap_y, x1 + 0.7 - lane["VDD"])
+    d.ties("ntap1", well.left + 0.24, vdd_y + 0.25, well.width() - 0.48)
+    d.rect("ThickGateOx", box(0, tail_y - 0.4, width, ptap_y - 0.27))
+    d.rect("ThickGateOx", box(0, ptap_y + 1.27, width, ntap_y - 0.27))
+    d.rect("ThickGateOx", box(0, ntap_y + 1.27, width, source_top + 0.62))
+    ptap = ptap_y + 0.5
+    ntap = ntap_y + 0.5
+
+    # tails and class-AB sinks on NB
+    for name in ["DT1", "XMTN1", "XMS8", "XMTN2", "DT2"]:
+        d.stub(m[name], "bottom", vss)
+    d.to_lane(m["DT1"], "top", "left", vss)
+    d.to_lane(m["DT2"], "top", "right", vss)
+    gate_line("XMTN1", "XMTN2")
+    gate_to("XMTN1", "NB", tail_tracks["NB"])
+    stub("XMTN1", "top", "TN", tail_tracks["TN"])
+    stub("XMTN2", "top", "TN", tail_tracks["TN"])
+    # XMS4 hangs upside down from XMS8, so its drain faces the rail and leaves on Metal2.
+    d.jumper(m["XMS8"], m["XMS4"], "top")
+    drain = m["XMS4"].strip("bottom").center()
+    tap("ABP", drain.x, drain.y)
+
+    # class-AB bias diodes on the NMOS side
+    d.stub(m["XMS3"], "bottom", vss)
+    diode = d.to_lane(m["XMS3"], "top", "right", gate["XMS3"].y)
+    s3_top, s2_top = m["XMS3"].strip("top").center(), m["XMS2"].strip("top").center()
+    d.wire("Metal1", [(diode, s3_top.y), (diode, s2_top.y), (s2_top.x, s2_top.y)])
+    out_lane("XMS2", "bottom", "right", "ABN", tail_tracks["ABN"])
+
+    # bottom mirror
+    for name in ["DM1", "XMM1a", "XMM2a", "XMM2b", "XMM1b", "DM2"]:
+        d.stub(m[name], "bottom", vss)
+    d.to_lane(m["DM1"], "top", "left", vss)
+    d.to_lane(m["DM2"], "top", "right", vss)
+    gate_line("XMM1a", "XMM1b")
+    gate_to("XMM1a", "W1", tail_tracks["W1"])
+    for name in ["XMM1a", "XMM1b"]:
+        stub(name, "top", "Z1", tail_tracks["Z1"])
+    for name in ["XMM2a", "XMM2b"]:
+        stub(name, "top", "Z2", tail_tracks["Z2"])
+
+    # NMOS pair and tail switches
+    wire_fingers(npair, "TN", {"A": "X1", "B": "X2"}, "VSS",
+                 {"A": ("INN", "top"), "B": ("INP", "bottom")}, over_npair)
+    wire_fingers(nswitch, "TN", {"A": "X1", "B": "X2"}, "VSS",
+                 {"A": ("NC", "top"), "B": ("NC", "top")}, over_npair)
+
+    # floating source copy, cascodes and control, NMOS side
+    stub("XMF2", "top", "W1", middle["W1"])
+    gate_to("XMF2", "ABN", middle["ABN"])
+    d.jumper(m["XMF2"], m["XMF3"], "bottom")
+    stub("XMF3", "top", "Y1", middle["Y1"])
+    gate_to("XMF3", "PC", middle["PC"])
+    stub("XMC3", "top", "Z1", middle["Z1"])
+    out_lane("XMC3", "bottom", "left", "W1", middle["W1"])
+    gate_to("XMC3", "NC", middle["NC"])
+    stub("XMC4", "top", "Z2", middle["Z2"])
+    out_lane("XMC4", "bottom", "left", "GAN", middle["GAN"])
+    gate_to("XMC4", "NC", middle["NC"])
+    stub("XMA2", "top", "GAN", middle["GAN"])
+    gate_to("XMA2", "ABN", middle["ABN"])
+    d.jumper(m["XMA2"], m["XMA3"], "bottom")
+    stub("XMA3", "top", "GAP", middle["GAP"])
+    gate_to("XMA3", "PC", middle["PC"])
+
+    # cascodes, floating source and control, PMOS side
+    for name, source, drain, control in [("XMC1", "X1", "Y1", "PC"), ("XMC2", "X2", "GAP", "PC"),
+                                         ("XMF1", "Y1", "W1", "ABP"), ("XMA1", "GAP", "GAN", "ABP")]:
+        stub(name, "bottom", source, middle[source])
+        out_lane(name, "top", "right", drain, middle[drain])
+        gate_to(name, control, middle[control])
+
+    # PMOS pair and tail switches
+    wire_fingers(ppair, "TP", {"A": "Z1", "B": "Z2"}, "VDD",
+                 {"A": ("INN", "top"), "B": ("INP", "bottom")}, over_ppair)
+    wire_fingers(pswitch, "TP", {"A": "Z1", "B": "Z2"}, "VDD",
+                 {"A": ("PC", "bottom"), "B": ("PC", "bottom")}, over_ppair)
+
+    # top current sources, PMOS tails and class-AB sources on PB
+    for name in ["DP1", "XMT1", "XMT3", "XMTP1", "XMS7", "XMTP2", "XMT4", "XMT2", "DP2"]:
+        d.stub(m[name], "top", vdd)
+    d.to_lane(m["DP1"], "bottom", "left", vdd)
+    d.to_lane(m["DP2"], "bottom", "right", vdd)
+    gate_line("XMT1", "XMT2")
+    gate_to("XMT1", "PB", source_tracks["PB"])
+    for name, net in [("XMT1", "X1"), ("XMT2", "X1"), ("XMT3", "X2"), ("XMT4", "X2"),
+                      ("XMTP1", "TP"), ("XMTP2", "TP")]:
+        stub(name, "bottom", net, source_tracks[net])
+    # XMS1 stands on XMS7, so its drain faces the rail and leaves on Metal2.
+    d.jumper(m["XMS7"], m["XMS1"], "bottom")
+    drain = m["XMS1"].strip("top").center()
+    tap("ABN", drain.x, drain.y)
+
+    # class-AB bias diodes on the PMOS side
+    out_lane("XMS5", "top", "left", "ABP", source_tracks["ABP"])
+    d.jumper(m["XMS5"], m["XMS6"], "bottom")
+    d.to_lane(m["XMS6"], "bottom", "left", gate["XMS6"].y)
+    d.stub(m["XMS6"], "top", vdd)
+
+    # tracks out to their lanes, the ports' across the whole block
+    for net in PORTS:
+        taps[(net, middle[net])] += [0.3, width - 0.3]
+    spans = defaultdict(list)
+    for (net, y), xs in taps.items():
+        if net in lane:
+            xs = xs + [lane[net]]
+            d.via(lane[net], y)
+            spans[net].append(y)
+        d.wire("Metal2", [(min(xs), y), (max(xs), y)])
+    spans["VSS"] += [vss, ptap]
+    spans["VDD"] += [ntap, vdd]
+    for net, ys in spans.items():
+        d.wire("Metal1", [(lane[net], min(ys)), (lane[net], max(ys))])
+    for nets in LEFT_LANES + RIGHT_LANES:
+        ranges = sorted((min(spans[net]), max(spans[net])) for net in nets if net in spans)
+        if any(a[1] + PITCH > b[0] for a, b in zip(ranges, ranges[1:])):
+            raise RuntimeError(f"pb_input: lanes of {nets} overlap")
+
+    ports = {net: ("Metal2", d.at(0.5, middle[net])) for net in PORTS}
+    ports["VSS"] = ("Metal1", d.at(0.5, vss))
+    ports["VDD"] = ("Metal1", d.at(0.5, vdd))
+    return ports
