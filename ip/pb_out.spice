@@ -2,15 +2,15 @@
 .subckt pb_out VDD VSS MODE MODEB GAP GAN GBP GBN OUT COL
 
 * class-AB pair, 3 Iu idle
-XMPO OUT GAP VDD VDD sg13_hv_pmos w=8u l=0.6u
-XMNO OUT GAN VSS VSS sg13_hv_nmos w=3u l=0.6u
+XMPO OUT GAP VDD VDD sg13_hv_pmos w=8u l=0.6u ng=8
+XMNO OUT GAN VSS VSS sg13_hv_nmos w=3u l=0.6u ng=3
 
 * boost pair, 3 mA with COL 0.2 V from a rail at ss_hot
-XMPB COL GBP VDD VDD sg13_hv_pmos w=160u l=0.4u ng=16
-XMNB COL GBN VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6
+XMPB COL GBP VDD VDD sg13_hv_pmos w=320u l=0.4u ng=32
+XMNB COL GBN VSS VSS sg13_hv_nmos w=120u l=0.45u ng=12
 
-* Rc: 550 ohm fast segment plus the gate, 950 ohm economy segment
-XRF OUT RM VSS rsil w=1u l=78u
+* Rc: 590 ohm fast segment plus the gate, 950 ohm economy segment
+XRF OUT RM VSS rsil w=1u l=84u
 XRE RM COL VSS rsil w=1u l=135u
 XMGN RM MODE COL VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XMGP RM MODEB COL VDD sg13_hv_pmos w=40u l=0.4u ng=4
