@@ -15,7 +15,7 @@ LAYOUT_SCRIPTS = $(wildcard layout/*.py)
 
 layout: build/gds/punbuf.gds
 
-blocks: build/gds/pb_bias.gds build/gds/pb_out.gds build/gds/pb_input.gds
+blocks: build/gds/pb_bias.gds build/gds/pb_out.gds build/gds/pb_input.gds build/gds/pb_comp.gds
 
 build/gds/punbuf.gds: $(LAYOUT_SCRIPTS)
 	$(KLAYOUT) -r layout/punbuf.py

@@ -9,11 +9,13 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 from bias import draw_bias
+from comp import draw_comp
 from input import draw_input
 from out import draw_out
 from parts import Drawing, finish
+from top import draw_top
 
-BLOCKS = {"pb_bias": draw_bias, "pb_out": draw_out, "pb_input": draw_input}
+BLOCKS = {"pb_bias": draw_bias, "pb_out": draw_out, "pb_input": draw_input, "pb_comp": draw_comp}
 
 
 def build(name):
@@ -22,9 +24,7 @@ def build(name):
     layout.dbu = 0.001
     top = layout.create_cell(name)
     if name == "punbuf":
-        # pb_bias alone until the other blocks are drawn
-        ports = draw_bias(top, (0.0, 0.0))
-        ports = {net: ports[net] for net in ["VDD", "VSS", "IREF", "MODE"]}
+        ports = draw_top(top, BLOCKS)
     else:
         ports = BLOCKS[name](top, (0.0, 0.0))
     finish(top)
@@ -34,7 +34,7 @@ def build(name):
     return layout, top
 
 
-def save_png(gds, png, width=1600, height=900):
+def save_png(gds, png, width=1200, height=800):
     """Render a GDS with the kit's layer colours, without a window."""
     view = pya.LayoutView()
     view.load_layout(gds, "sg13g2")
