@@ -1,11 +1,13 @@
 .PHONY: all test
 
-all:
+all: layout
 	signoff sim signoff/punbuf.toml function --corner tt
 
 test:
 	python3 -m pytest -q tests
+	$(MAKE) -B layout
 	signoff run signoff/punbuf.toml
+	signoff run signoff/punbuf_drawn.toml
 	cat signoff/pending
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

@@ -53,6 +53,10 @@ Cbrk_h test_h inn_h 1
 Vtest_h test_h 0 DC 0 AC 1
 
 .save v(out_l) v(inn_l) v(out_m) v(inn_m) v(out_h) v(inn_h)
+* At ss_cold the extracted netlist's operating point is missed by gmin and source stepping,
+* and the transient fallback lands with the column at VDD. A 10 Tohm shunt on every node,
+* three decades above the highest node resistance here, lets Newton find it.
+.option rshunt=1e13
 .ac dec 50 10 1G
 
 .control

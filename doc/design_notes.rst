@@ -160,3 +160,106 @@ margin, at ff_hot, 100 pF, fast mode, went from 46.6 to 45.3 degrees (a cascode
 of l = 0.45 um gave 46.0 degrees and the same offset). Figures from
 `signoff sim signoff/punbuf.toml offset --corner tt` and
 `signoff sim signoff/punbuf.toml loop --corner ff_hot` on commit 6173d4b.
+
+Boost too weak near the far rail
+--------------------------------
+
+In the first cut the boost gate was driven by a 1:12 current mirror, so the gate
+swung only as far as the mirror diode's own gate-source voltage, about 1.05 V.
+At ss_hot the boost then carried 1.5 to 2.2 mA with the column 0.2 V from its
+rail, and a full swing took 3.15 us (rise) and 3.51 us (fall) in fast mode. A DC
+sweep of the boost devices alone at ss_hot showed what they need for 3 mA at
+0.2 V from the rail: 1.9 V of gate drive for the 160 um PMOS and 1.7 V for the
+60 um NMOS.
+
+The boost pair is now twice as wide (PMOS 320/0.4 um, NMOS 120/0.45 um) and each
+gate diode is small against its boost device (1:40 and 1:15), driven 1:4 from
+the comparator diode. The gate then swings about 1.4 V at ss_hot, and the boost
+gives 3.7 to 4.0 mA there with the column 0.25 V from the rail (probe deck on the
+settle waveform, supply current at that instant).
+
+Late release from a railed class-AB gate
+----------------------------------------
+
+With the stronger boost, 1 nF overshot by 75 to 190 mV and 100 pF hunted at
+every corner but ss_hot. Printing GAP, GAN and the comparator nodes over a
+100 pF step at tt showed why. During the slew GAP sat at 0.05 V, and it stayed
+there until the column had passed its target, because the input stage pulls it
+back with only 2 Iu. The comparator reads the class-AB current from GAP, so it
+saw full current for another 40 to 50 ns. At 20 V/us that is most of a volt.
+
+We clamp both class-AB gates with source followers biased from PB and NB, so
+GAP stops about 0.8 V below its idle level and GAN about 0.8 V above. The
+replica current is then capped near 20 uA at ss_hot, which is why the gain now
+sits in the gate driver. The slope lead's offset is 3 Iu instead of 4, so its
+knee is near 3 V/us. The 1 nF overshoot fell to 7 to 38 mV (rising steps) and
+under 7 mV (falling steps).
+
+Hunting between the two boosts at 100 pF
+----------------------------------------
+
+The clamp alone did not stop 100 pF from hunting. Any overshoot larger than the
+comparator dead band (a few millivolts) fired the opposite boost, whose own
+overshoot fired the first one again, with a period of about 100 ns. The
+input stage's recovery delay of about 20 ns sets the overshoot, and no gain
+setting we tried made it shrink from cycle to cycle.
+
+Each boost now pulls a hold node of the other comparator low while it runs. Iu
+recharges that node through a 0.15 pF MIM capacitor, so the opposite boost stays
+off for about 0.35 us after a release in fast mode (0.9 us in economy mode).
+At 100 pF the class-AB loop takes back the overshoot in that time, and at 1 nF
+the opposite boost is still free to act afterwards. Fast-mode 100 pF steps now
+settle in 0.5 to 0.6 us at every corner, with 43 to 102 mV of overshoot.
+
+Operating point lost at ss_cold
+-------------------------------
+
+With the comparator thresholds at about 2.2 times idle (1 Iu for the PMOS
+replica, 3 Iu for the NMOS one), ngspice found no operating point in the loop
+bench at ss_cold. Dynamic and true gmin stepping and source stepping all failed,
+the run fell back to a transient operating point, and the loop post script saw
+a loop gain that never crossed 0 dB. Raising the iteration limits made it worse.
+Swapping parts between a converging and a failing copy of pb_comp traced it to
+the NMOS replica against 3 Iu. The same replica converged against 6 Iu, so at
+ss_cold the class-AB NMOS idles far enough above nominal somewhere in the sweep
+to bring its replica close to the threshold. The thresholds are now 1.5 Iu
+(PMOS side) and 5 Iu (NMOS side), about 3.3 and 4 times idle, and the loop bench
+converges at all four corners.
+
+Boost conducting with no reference current
+------------------------------------------
+
+With IREF absent every sink and source on NB and PB stops, GAP and GAN float,
+and a 0 A reference drew up to 42 uA at tt (10.7 uA on the first cut) through
+the boost and class-AB pairs. A HOLD node in pb_comp is pulled up by two long
+PMOS in series (0.3/40 um each, about 0.4 uA) and down by 3 Iu on NB. With bias
+it sits low. Without bias it goes high, and through HOLD and its inverter both
+comparator nodes go to their off rail and GAP and GAN to theirs. The hold_off
+bench now reads at most 0.12 uA.
+
+The first version used a pull-up of 0.3/20 um devices, which cost 0.75 uA of
+idle current and put iq_eco over 7 uA at tt. With the 40 um devices the hold-off
+and the operating point both hold. A version without the GAP and GAN switches
+held only to 4 to 7 uA. Note that a weak reference is worse than none: a probe
+with 10 to 100 nA of IREF drew 17 to 35 uA in fast mode (probe deck outside the
+benches, on the circuit before the clamp). No row covers that case yet.
+
+Phase margin at ff_hot
+----------------------
+
+The clamps and the boost changes left 49.0 degrees at ff_hot, 100 pF, fast
+mode. The fast Rc segment went from 78 to 84 um (about 590 ohm with the gate),
+which gives 51.4 degrees there and raised the slowest fast settling by well
+under 0.1 us.
+
+Idle current under mismatch
+---------------------------
+
+The idle bench at tt reads 14.96 to 15.36 uA (fast) and 6.46 to 6.70 uA
+(economy), inside the limits. Over 30 mismatch samples the spread is about
+plus or minus 1.5 uA in fast mode, so 10 of 150 fast values and 18 of 150
+economy values exceed 16 and 7 uA (worst 17.05 and 7.57 uA). The spread follows
+the class-AB idle current, which the replicas copy. These rows stand in the
+pending list. The figures in this and the sections above come from
+``signoff sim signoff/punbuf.toml BENCH --corner C`` on the circuit of commit
+10ed7ba, except where a probe deck is named.

@@ -9,8 +9,8 @@ XMNO OUT GAN VSS VSS sg13_hv_nmos w=3u l=0.6u ng=3
 XMPB COL GBP VDD VDD sg13_hv_pmos w=320u l=0.4u ng=32
 XMNB COL GBN VSS VSS sg13_hv_nmos w=120u l=0.45u ng=12
 
-* Rc: 590 ohm fast segment plus the gate, 950 ohm economy segment
-XRF OUT RM VSS rsil w=1u l=84u
+* Rc: 650 ohm fast segment plus the gate, 950 ohm economy segment
+XRF OUT RM VSS rsil w=1u l=92u
 XRE RM COL VSS rsil w=1u l=135u
 XMGN RM MODE COL VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XMGP RM MODEB COL VDD sg13_hv_pmos w=40u l=0.4u ng=4

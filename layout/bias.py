@@ -160,12 +160,11 @@ def draw_bias(cell, origin=(0.0, 0.0)):
     d.jumper(m["XMD4"], m["XMD3"], "bottom")
     d.to_lane(m["XMD3"], "top", "left", gate["XMD3"].y)
 
-    # tracks, the ports' across the whole block
+    # tracks from their first tap to their last
     for net, y in TRACKS.items():
-        xs = [0.3, width - 0.3] if net in PORTS else taps[net]
-        d.wire("Metal2", [(min(xs), y), (max(xs), y)])
+        d.wire("Metal2", [(min(taps[net]), y), (max(taps[net]), y)])
 
-    ports = {net: ("Metal2", d.at(0.5, TRACKS[net])) for net in PORTS}
+    ports = {net: ("Metal2", d.at(min(taps[net]), TRACKS[net])) for net in PORTS}
     ports["VSS"] = ("Metal1", d.at(0.5, vss))
     ports["VDD"] = ("Metal1", d.at(0.5, vdd))
     return ports

@@ -6,6 +6,7 @@ from parts import GATE_TAB, Drawing, box, snap, um
 RAIL = 1.5
 HEIGHT = 63.88
 PITCH = 0.6
+SHORTEST = 0.6
 TAB_GAP = 1.2
 LANE_GAP = 1.4
 FINGER_GAP = 0.3
@@ -25,11 +26,12 @@ RIGHT_LANES = ["VDD", "HOLDB", "HN", "SN", "CN", "PB"]
 # Metal2 tracks, bottom to top: over the sinks, in the middle and over the hold-off
 # pull-up. A stub from below must not reach a higher middle track than a stub from
 # above at the same x, which the check at the end enforces. COL and GAP lie between
-# static nets, because neighbouring tracks couple 10 to 20 fF over the block.
+# static nets, because neighbouring tracks couple 10 to 20 fF over the block. HOLDB
+# and PB part CN from SN, which coupled 22 fF side by side.
 LOWER = ["CP", "SP", "HOLD", "HP", "NB"]
 MIDDLE = ["HN", "GAN", "VSS", "COL", "NB", "VDD", "GAP", "PB", "SP", "CP",
-          "GBP", "GBN", "HOLD", "HP", "HOLDB", "CN", "SN"]
-UPPER = ["VSS", "HOLD", "PB", "CN", "SN", "HN", "HOLDB"]
+          "GBP", "GBN", "HOLD", "HP", "CN", "HOLDB", "SN"]
+UPPER = ["VSS", "HOLD", "CN", "PB", "SN", "HN", "HOLDB"]
 PORTS = ["NB", "PB", "GAP", "GAN", "GBP", "GBN", "COL"]
 
 
@@ -411,15 +413,19 @@ def draw_comp(cell, origin=(0.0, 0.0)):
     d.rect("Metal5", box(strap - 0.3, low_cap.top, strap + 0.3, high_cap.bottom))
     stack(ground, strap, middle[ground])
 
-    # tracks out to their lanes, the ports' across the whole block
-    for net in PORTS:
-        taps[(net, middle[net])] += [0.3, width - 0.3]
+    # tracks from their first tap to their last, and out to their lanes
+    # A port with one tap gets a short stub of track, for its label and the top level.
+    port_tracks = [(net, middle[net]) for net in PORTS]
+    for key in port_tracks:
+        taps.setdefault(key, [])
     spans = defaultdict(list)
     for (net, y), xs in taps.items():
         if net in lane:
             xs = xs + [lane[net]]
             d.via(lane[net], y)
             spans[net].append(y)
+        if (net, y) in port_tracks and max(xs) - min(xs) < SHORTEST:
+            xs = xs + [min(xs) + SHORTEST if min(xs) < width / 2 else max(xs) - SHORTEST]
         d.wire("Metal2", [(min(xs), y), (max(xs), y)])
     spans["VSS"] += [vss, ptap_mid]
     spans["VDD"] += [vdd, ntap_mid]
@@ -436,7 +442,8 @@ def draw_comp(cell, origin=(0.0, 0.0)):
     if meetings:
         raise RuntimeError("pb_comp: Metal1 lanes meet: " + "; ".join(meetings))
 
-    ports = {net: ("Metal2", d.at(0.5, middle[net])) for net in PORTS}
+    ports = {net: ("Metal2", d.at(min(taps[(net, middle[net])] + [lane.get(net, width)]), middle[net]))
+             for net in PORTS}
     ports["VSS"] = ("Metal1", d.at(0.5, vss))
     ports["VDD"] = ("Metal1", d.at(0.5, vdd))
     return ports

@@ -5,6 +5,7 @@ from parts import GATE_TAB, Drawing, box
 
 RAIL = 1.5
 PITCH = 0.6
+SHORTEST = 0.6
 FINGER_GAP = 0.3
 GROUP_GAP = 1.0
 TAB_GAP = 1.2
@@ -61,10 +62,10 @@ def draw_input(cell, origin=(0.0, 0.0)):
         ("XMA3", "nmosHV", 2, 1, 90, "right"),
     ]
     pmos_control = [
-        ("XMC1", "pmosHV", 4, 1, 90, "left"),
+        ("XMA1", "pmosHV", 2, 1, 90, "left"),
         ("XMC2", "pmosHV", 4, 1, 90, "left"),
         ("XMF1", "pmosHV", 2, 1, 90, "left"),
-        ("XMA1", "pmosHV", 2, 1, 90, "left"),
+        ("XMC1", "pmosHV", 4, 1, 90, "left"),
     ]
     sources = [
         ("DP1", "pmosHV", 2, 4, 270, "left"),
@@ -173,14 +174,15 @@ def draw_input(cell, origin=(0.0, 0.0)):
     upright(mirror, x1 - 0.6, tail_y, TAB_GAP, align="right")
     apart("XMS2", "DM1")
 
-    # control rows on either side of the middle tracks
+    # control rows on either side of the middle tracks, the PMOS one just past the
+    # NMOS one, so that GAP and GAN stay short
     ptap_y = npair_top + 0.9
     ncontrol_y = ptap_y + 1.7
     ncontrol_top = upright(nmos_control, x0, ncontrol_y, LANE_GAP)
     middle = {net: ncontrol_top + 0.7 + PITCH * i for i, net in enumerate(MIDDLE)}
     pcontrol_y = middle[MIDDLE[-1]] + 0.8
-    pcontrol_top = upright(pmos_control, x1 - 0.3, pcontrol_y, LANE_GAP, align="right")
-    apart("XMA3", "XMC1")
+    pcontrol_x = m["XMA3"].activ.right + 2 * GATE_TAB + 1.0
+    pcontrol_top = upright(pmos_control, pcontrol_x, pcontrol_y, LANE_GAP)
 
     # PMOS rows: the pair with its tail switches, then the sources on VDD
     ntap_y = pcontrol_top + 0.9
@@ -311,15 +313,19 @@ def draw_input(cell, origin=(0.0, 0.0)):
     d.to_lane(m["XMS6"], "bottom", "left", gate["XMS6"].y)
     d.stub(m["XMS6"], "top", vdd)
 
-    # tracks out to their lanes, the ports' across the whole block
-    for net in PORTS:
-        taps[(net, middle[net])] += [0.3, width - 0.3]
+    # tracks from their first tap to their last, and out to their lanes
+    # A port with one tap gets a short stub of track, for its label and the top level.
+    port_tracks = [(net, middle[net]) for net in PORTS]
+    for key in port_tracks:
+        taps.setdefault(key, [])
     spans = defaultdict(list)
     for (net, y), xs in taps.items():
         if net in lane:
             xs = xs + [lane[net]]
             d.via(lane[net], y)
             spans[net].append(y)
+        if (net, y) in port_tracks and max(xs) - min(xs) < SHORTEST:
+            xs = xs + [min(xs) + SHORTEST if min(xs) < width / 2 else max(xs) - SHORTEST]
         d.wire("Metal2", [(min(xs), y), (max(xs), y)])
     spans["VSS"] += [vss, ptap]
     spans["VDD"] += [ntap, vdd]
@@ -330,7 +336,8 @@ def draw_input(cell, origin=(0.0, 0.0)):
         if any(a[1] + PITCH > b[0] for a, b in zip(ranges, ranges[1:])):
             raise RuntimeError(f"pb_input: lanes of {nets} overlap")
 
-    ports = {net: ("Metal2", d.at(0.5, middle[net])) for net in PORTS}
+    ports = {net: ("Metal2", d.at(min(taps[(net, middle[net])] + [lane.get(net, width)]), middle[net]))
+             for net in PORTS}
     ports["VSS"] = ("Metal1", d.at(0.5, vss))
     ports["VDD"] = ("Metal1", d.at(0.5, vdd))
     return ports

@@ -1,6 +1,8 @@
 # pb_out: class-AB pair on OUT, boost pair on COL and the Rc string
 import math
 
+from collections import defaultdict
+
 from parts import CUT, Drawing, box, snap, um
 
 RAIL = 1.5
@@ -21,6 +23,7 @@ COL = (11.3, 13.3)
 
 LEFT = 1.2
 GAP = 1.2
+SHORTEST = 0.6
 STRIP = 0.26
 STRAP = 0.8
 STRAP_GAP = 0.4
@@ -118,9 +121,10 @@ def draw_out(cell, origin=(0.0, 0.0)):
         "XMGN": ("nmosHV", 20, 0.45, 2, 1),
     }
     # name, w, l; each is cut into equal straight pieces in series
-    resistors = [("XRF", 1, 84), ("XRE", 1, 135)]
+    resistors = [("XRF", 1, 92), ("XRE", 1, 135)]
 
     d = Drawing(cell, origin)
+    taps = defaultdict(list)
 
     def finger(name):
         kind, w, l, ng, pieces = devices[name]
@@ -190,7 +194,7 @@ def draw_out(cell, origin=(0.0, 0.0)):
                 strap(d, device, range(0, len(device.strips), 2), x, STRAP, vdd)
             else:
                 strap(d, device, range(1, len(device.strips), 2), x, STRAP, sum(COL) / 2)
-        gate_lane(d, device, "left", TRACKS["GBP"])
+        taps["GBP"].append(gate_lane(d, device, "left", TRACKS["GBP"]))
 
     # boost NMOS: sources down to VSS, drains up into the bus
     for device in boost_n:
@@ -199,7 +203,7 @@ def draw_out(cell, origin=(0.0, 0.0)):
                 strap(d, device, range(0, len(device.strips), 2), x, STRAP, vss)
             else:
                 strap(d, device, range(1, len(device.strips), 2), x, STRAP, sum(BUS) / 2)
-        gate_lane(d, device, "left", TRACKS["GBN"])
+        taps["GBN"].append(gate_lane(d, device, "left", TRACKS["GBN"]))
 
     # boost drains: the bus to the COL track, one wide Metal1 strap a column
     d.rect("Metal2", box(boost_left, BUS[0], boost_right, BUS[1]))
@@ -216,21 +220,22 @@ def draw_out(cell, origin=(0.0, 0.0)):
         cuts(d, box(x - 0.145, rail + 0.1, x + 0.145, rail + RAIL - 0.1))
         x = comb(d, device, range(1, len(device.strips), 2), "right", TRACKS["OUT"])
         d.via(x, TRACKS["OUT"])
-    gate_lane(d, out_p, "left", TRACKS["GAP"])
-    gate_lane(d, out_n, "left", TRACKS["GAN"])
+        taps["OUT"].append(x)
+    taps["GAP"].append(gate_lane(d, out_p, "left", TRACKS["GAP"]))
+    taps["GAN"].append(gate_lane(d, out_n, "left", TRACKS["GAN"]))
 
     # transmission gate: COL on the sources, RM on the drains
     for x in straps(gate_p, 4):
         strap(d, gate_p, range(0, len(gate_p.strips), 2), x, STRAP, sum(COL) / 2)
     x = comb(d, gate_p, range(1, len(gate_p.strips), 2), "right", sum(RM) / 2)
     d.via(x, sum(RM) / 2)
-    gate_lane(d, gate_p, "left", TRACKS["MODEB"])
+    taps["MODEB"].append(gate_lane(d, gate_p, "left", TRACKS["MODEB"]))
     rm_left = min(straps(gate_n, 4)) - STRAP / 2
     for x in straps(gate_n, 4):
         strap(d, gate_n, range(1, len(gate_n.strips), 2), x, STRAP, sum(RM) / 2)
     x = comb(d, gate_n, range(0, len(gate_n.strips), 2), "right", sum(COL) / 2)
     lane_cuts(d, x, COL[0] + 0.1, COL[1] - 0.1)
-    gate_lane(d, gate_n, "left", TRACKS["MODE"])
+    taps["MODE"].append(gate_lane(d, gate_n, "left", TRACKS["MODE"]))
 
     # Rc joints: piece k runs up when k is even, so it ends on its top pad
     def start(k):
@@ -248,6 +253,7 @@ def draw_out(cell, origin=(0.0, 0.0)):
     x = a.x - RES_PITCH / 2
     d.wire("Metal1", [(a.x, a.y), (x, a.y), (x, TRACKS["OUT"])])
     d.via(x, TRACKS["OUT"])
+    taps["OUT"].append(x)
     split = [row[0] for row in chain].index(resistors[1][0])
     a = end(split - 1)
     x = a.x + RES_PITCH / 2
@@ -259,12 +265,13 @@ def draw_out(cell, origin=(0.0, 0.0)):
     d.wire("Metal1", [(a.x, a.y), (x, a.y), (x, sum(COL) / 2)])
     lane_cuts(d, x, COL[0] + 0.1, COL[1] - 0.1)
 
-    # tracks, across the whole block
-    for y in TRACKS.values():
-        d.wire("Metal2", [(0.3, y), (width - 0.3, y)])
+    # tracks from their first tap to their last, with a short stub for a lone tap
+    for net, y in TRACKS.items():
+        xs = taps[net] + [min(taps[net]) + SHORTEST]
+        d.wire("Metal2", [(min(xs), y), (max(xs), y)])
     d.rect("Metal2", box(0.3, COL[0], width - 0.3, COL[1]))
 
-    ports = {net: ("Metal2", d.at(0.5, y)) for net, y in TRACKS.items()}
+    ports = {net: ("Metal2", d.at(min(taps[net]), y)) for net, y in TRACKS.items()}
     ports["COL"] = ("Metal2", d.at(0.5, sum(COL) / 2))
     ports["VSS"] = ("Metal1", d.at(0.5, vss))
     ports["VDD"] = ("Metal1", d.at(0.5, vdd))

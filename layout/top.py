@@ -45,6 +45,18 @@ class Block:
     def track(self, net):
         return self.ports[net][1].y
 
+    def span(self, net):
+        """The x range of the block's own Metal2 track of a port, in the top cell's um."""
+        layer, point = self.ports[net]
+        layout = self.cell.layout()
+        dbu = layout.dbu
+        local = self.trans.inverted() * point
+        metal = pya.Region(self.cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+        probe = pya.Region(pya.DBox(local.x - 0.01, local.y - 0.01, local.x + 0.01, local.y + 0.01).to_itype(dbu))
+        band = pya.Region(pya.DBox(-1e4, local.y - 0.1, 1e4, local.y + 0.1).to_itype(dbu))
+        track = self.trans * (metal.interacting(probe) & band).bbox().to_dtype(dbu)
+        return track.left, track.right
+
     def rail(self, net):
         """The block's Metal1 rail of VDD or VSS, as a box."""
         y = self.track(net)
@@ -119,12 +131,22 @@ class Space:
         grown = b.enlarged(CLEAR, CLEAR)
         return not any(grown.overlaps(other) for other in self.taken[layer])
 
-    def pick_x(self, low, high, y0, y1, near, half=RISER_HALF):
-        """The free x between low and high nearest to near, for a column from y0 to y1."""
+    def pick_x(self, low, high, y0, y1, near, half=RISER_HALF, spans=(), reach=None):
+        """The free x between low and high for a column from y0 to y1.
+
+        It takes the least track to add to reach the spans, then the x nearest to near.
+        With reach (y, x), a Metal4 run from the column's top to x at height y must be free too.
+        """
+        def cost(x):
+            return sum(max(a - x, x - b, 0.0) for a, b in spans), abs(x - near)
+
         steps = int((high - low) / 0.05 + 1e-6)
-        for x in sorted((snap(low + k * 0.05) for k in range(steps + 1)), key=lambda x: abs(x - near)):
-            if self.free("Metal3", box(x - half, y0 - half, x + half, y1 + half)):
-                return x
+        for x in sorted((snap(low + k * 0.05) for k in range(steps + 1)), key=cost):
+            if not self.free("Metal3", box(x - half, y0 - half, x + half, y1 + half)):
+                continue
+            if reach and not self.free("Metal4", box(x, reach[0], reach[1], reach[0]).enlarged(half, half)):
+                continue
+            return x
         raise RuntimeError(f"punbuf: no free Metal3 column between x {low:.2f} and {high:.2f}")
 
 
@@ -148,14 +170,14 @@ def draw_top(top, blocks):
             if abs(a.track(net) - b.track(net)) > 0.2:
                 raise RuntimeError(f"punbuf: the {net} rails of {a.name} and {b.name} do not line up")
 
-    # keep-outs: the blocks' own Metal3 and Metal4, and MIM with its margin
+    # keep-outs: the blocks' own Metal3 and Metal4, and Metal4 near MIM
+    # Metal3 may pass under the MIM capacitors, two levels below their plates.
     for block in [out, bias, comp, inputs]:
         for layer in ["Metal3", "Metal4"]:
             for b in block.shapes(LAYERS[layer]):
                 space.take(layer, b)
         for b in block.shapes(MIM):
-            for layer in ["Metal3", "Metal4"]:
-                space.take(layer, b.enlarged(MIM_CLEAR, MIM_CLEAR))
+            space.take("Metal4", b.enlarged(MIM_CLEAR, MIM_CLEAR))
 
     # rails across the gaps between blocks
     def common(a, b, net):
@@ -192,19 +214,33 @@ def draw_top(top, blocks):
     strap(MARGIN / 2, out.rail("VDD"), comp.rail("VDD"))
 
     # nets between blocks
-    def riser(net, group, extra=(), prefer="low"):
+    def extend(block, net, x):
+        """The block's track of a net carried along its height to x."""
+        y = block.track(net)
+        left, right = block.span(net)
+        if x < left or x > right:
+            d.wire("Metal2", [(x, y), (min(max(x, left), right), y)])
+
+    def riser(net, group, extra=(), near=None, reach=None):
         low = max(b.left for b in group) + TRACK_END
         high = min(b.right for b in group) - TRACK_END
         ys = [b.track(net) for b in group] + list(extra)
         if max(ys) - min(ys) < 0.4:
             # A lone Via2 under a Via3 leaves a Metal3 pad below the minimum area (M3.d).
             ys += [min(ys) - 0.2, max(ys) + 0.2]
-        x = space.pick_x(low, high, min(ys), max(ys), low if prefer == "low" else high)
-        d.wire("Metal3", [(x, min(ys)), (x, max(ys))])
-        space.take("Metal3", box(x - RISER_HALF, min(ys) - RISER_HALF, x + RISER_HALF, max(ys) + RISER_HALF))
+        spans = [b.span(net) for b in group]
+        if near is None:
+            near = (low + high) / 2
+        x = space.pick_x(low, high, min(ys), max(ys), near, spans=spans, reach=reach)
+        column(x, min(ys), max(ys))
         for b in group:
+            extend(b, net, x)
             d.via(x, b.track(net), "Metal2", "Metal3")
         return x
+
+    def column(x, y0, y1):
+        d.wire("Metal3", [(x, y0), (x, y1)])
+        space.take("Metal3", box(x - RISER_HALF, y0 - RISER_HALF, x + RISER_HALF, y1 + RISER_HALF))
 
     def link(y, xs):
         span = box(min(xs) - RISER_HALF, y - RISER_HALF, max(xs) + RISER_HALF, y + RISER_HALF)
@@ -215,28 +251,53 @@ def draw_top(top, blocks):
         for x in xs:
             d.via(x, y, "Metal3", "Metal4")
 
+    def bridge(net, source, target):
+        """Metal3 from the source block's track up to the target's height, Metal4 on to its track's near end.
+
+        The source block lies left of the target, and the Metal4 drops to the target's Metal2 by a via stack.
+        """
+        y0, y1 = source.track(net), target.track(net)
+        end = target.span(net)[0]
+        x = space.pick_x(source.left + TRACK_END, source.right - TRACK_END, min(y0, y1), max(y0, y1),
+                         source.right, spans=[source.span(net)], reach=(y1, end))
+        column(x, min(y0, y1), max(y0, y1))
+        extend(source, net, x)
+        d.via(x, y0, "Metal2", "Metal3")
+        pad = box(end, y1, end, y1).enlarged(RISER_HALF, RISER_HALF)
+        run = box(x, y1, end, y1).enlarged(RISER_HALF, RISER_HALF)
+        if not space.free("Metal3", pad) or not space.free("Metal4", run):
+            raise RuntimeError(f"punbuf: no room for the {net} run at y {y1:.2f}")
+        space.take("Metal3", pad)
+        space.take("Metal4", run)
+        d.wire("Metal4", [(x, y1), (end, y1)])
+        d.via(x, y1, "Metal3", "Metal4")
+        d.via(end, y1, "Metal2", "Metal4")
+
     # bias to the input stage, and NB and PB on to the comparators
     for net in ["NB", "PB"]:
         y = comp.track(net)
-        link(y, [riser(net, [bias, inputs], [y]), riser(net, [comp], [y], prefer="high")])
+        x = riser(net, [bias, inputs], [y])
+        link(y, [x, riser(net, [comp], [y], near=comp.right, reach=(y, x))])
     for net in ["NC", "PC"]:
         riser(net, [bias, inputs])
-
-    # class-AB gates, input stage to the output stage
-    for net in ["GAP", "GAN"]:
-        riser(net, [out, inputs], prefer="high")
 
     # mode, bias to the output stage
     for net in ["MODE", "MODEB"]:
         y = bias.track(net)
-        x = riser(net, [out], [y], prefer="high")
-        link(y, [x, riser(net, [bias], [y])])
+        x = riser(net, [bias], [y], near=bias.left)
+        link(y, [x, riser(net, [out], [y], near=out.right, reach=(y, x))])
 
-    # comparators to the output stage
+    # Class-AB gates: up from the output pair to the comparators, then across to the
+    # input stage. The two nets rise apart, since side by side they couple 3 fF.
+    riser("GAP", [out, comp], near=out.left)
+    riser("GAN", [out, comp], near=out.right)
     for net in ["GAP", "GAN"]:
-        riser(net, [out, comp], prefer="high")
-    for net in ["GBP", "GBN", "COL"]:
-        riser(net, [out, comp])
+        bridge(net, comp, inputs)
+
+    # comparators to the output stage, the boost gates apart
+    riser("GBN", [out, comp], near=out.left)
+    riser("GBP", [out, comp], near=out.right)
+    riser("COL", [out, comp], near=out.left)
 
     # labels, each once on a piece of its net
     labels = {
