@@ -263,3 +263,88 @@ the class-AB idle current, which the replicas copy. These rows stand in the
 pending list. The figures in this and the sections above come from
 ``signoff sim signoff/punbuf.toml BENCH --corner C`` on the circuit of commit
 10ed7ba, except where a probe deck is named.
+
+Wiring on the high-impedance nodes
+----------------------------------
+
+The first assembly of the drawn buffer ran every port of each block as a
+full-width Metal2 track, and the extracted netlist carried 96 fF on GAP, 88 fF on
+GAN, 57 and 66 fF on the comparator nodes and 93 to 99 fF on the boost gates,
+against the 5 to 10 fF that the schematic's wire loads had estimated. On that
+netlist the phase margin fell to 36 degrees at ff_hot (100 pF, fast mode), the
+loop bench lost its operating point at ss_cold, and the 1 nF steps overshot by
+about 100 mV, so the fast fall at ff_hot took 3.34 us.
+
+Each track now spans only its taps, GAP and GAN rise straight from the output
+pair into pb_comp, and quiet nets separate the sensitive pairs. The extracted
+wiring is now 36 fF on GAP, 29 fF on GAN, 51 and 59 fF on CP and CN, 60 and 45 fF
+on GBP and GBN. The rest of the margin was bought with Rc: the fast segment went
+from 84 to 92 um (about 650 ohm with the gate). On the extracted buffer the worst
+phase margin is 47.6 degrees (ff_hot, 100 pF, fast mode), short of the 50 degrees
+we aimed for, and the slowest fast step is 2.38 us (rise at ss_hot). The comparator
+nodes are still well above the 20 fF we wanted, and most of the remaining 1 nF
+overshoot (40 to 80 mV) comes from their delay. A pb_comp floor plan that keeps CP
+and CN short is the next step.
+
+Operating point of the extracted buffer at ss_cold
+--------------------------------------------------
+
+Even with the wiring cut, the loop bench found no operating point on the
+extracted netlist at ss_cold. Gmin stepping, source stepping, a .nodeset on the
+column, OUT and INN, and KLU all failed, and ngspice's transient fallback left
+the column at VDD with 280 uA drawn. The startup bench, whose supply ramps, settles
+on the same netlist at ss_cold in 2.4 us, so the stuck state is the fallback's and
+not the circuit's. The loop bench now sets ``rshunt=1e13``: a 10 Tohm shunt on
+every node, three decades above the highest node resistance here, with which
+Newton converges at every corner. At tt with 100 pF in fast mode, where the
+operating point converged without it, the worst margin reads 51.137 degrees
+without the shunt and 51.139 degrees with it; the other loads were not compared.
+
+Figures in the two sections above come from
+``signoff sim signoff/punbuf.toml BENCH --corner C`` on the extracted buffer of
+commit dd00b44 and the commit before it.
+
+Overshoot at 100 pF
+-------------------
+
+We aimed for under 50 mV of overshoot at 100 pF and did not get there. On the
+extracted buffer a fast-mode full swing into 100 pF overshoots by 126 and 169 mV
+(rise and fall) at tt, 120 and 176 mV at ss_cold, 78 and 121 mV at ss_hot and
+133 and 153 mV at ff_hot, and settles to 3 mV in 0.50 to 0.79 us (probe deck
+with the column and supply currents, run through the extracted configuration
+of commit dd00b44). The overshoot is the column slope times the input stage's
+recovery delay: at 100 pF the class-AB pair alone, at its clamp current, moves the
+column at 4 to 10 V/us, and GAP and GAN need 20 to 30 ns to leave their clamps
+once OUT passes INP. The refractory hold keeps the opposite boost from acting on
+it, and the class-AB loop (Rc CL of 65 ns) takes it back well inside the window.
+Bringing it under 50 mV would need a faster recovery of the input stage (more
+tail current while slewing) rather than a change in the boost path.
+
+Economy offset on the extracted buffer
+--------------------------------------
+
+The whole sign-off run on the extracted buffer (CI on a clean clone of commit
+dd00b44) read offset_eco_low as 13.50 mV, mean and 3 sigma of its 30 samples,
+against 12 mV. The samples have a mean of 1.80 mV and a sigma of 3.90 mV, against
+about 2.7 mV on the schematic (8.58 mV for the row there). Rerunning the extracted
+buffer with another seed (``--seed 7``) read 8.38 mV, so a 30-sample estimate of
+3 sigma moves by tens of percent here. We do not sign off on a chosen seed, so the
+row stands in the pending list with the figure of the sign-off seed.
+
+Per sample, the economy and fast offsets in the PMOS-pair region hardly
+correlate. At Iu of 0.4 uA the top sources and the bottom mirror run in weak
+inversion, where their threshold mismatch passes to the input almost one to
+one, so they and not the pair set the economy figure. Larger mirror devices
+would cut it, but they load the folding nodes and the margin at ff_hot is
+47.6 degrees. Splitting the bottom mirror into halves as drawn did not make it
+worse on the schematic (7.56 mV for the row, 30 samples at tt).
+
+Operating points found by the transient fallback
+------------------------------------------------
+
+The sign-off run notes for most transient benches that an operating point
+converged only through ngspice's transient fallback, at one corner or more. The
+loop bench avoids it with its shunt. The transient benches hold the DAC for a
+whole window before the first step, and their figures agree with the schematic's,
+but their starting state is the fallback's. We have not traced which corner and
+node start it.

@@ -27,9 +27,10 @@ corners are closed, and the pending list says which are not met yet.
        or GAN) with a threshold current of four times the replica's idle
        current. The class-AB current is (INP - COL)/Rc, so the boost holds until
        the column is within about 7 mV.
-     - settle_fast_rise, settle_fast_fall, settle_eco_rise, settle_eco_fall
-       (tt now); the settle benches print OUT minus COL at release
-       (release_rise, release_fall).
+     - settle_fast_rise, settle_fast_fall, settle_eco_rise, settle_eco_fall at
+       every corner; the settle benches print the column's distance from its
+       final value when the boost supply current falls back (release_rise,
+       release_fall).
    * - R2
      - The boost gate drive could not swing a 0.3 pF gate in 0.1 us, so turn-on
        was slow and the release overshot by 0.1 V at 1 nF and up to 1 V at
@@ -86,15 +87,16 @@ corners are closed, and the pending list says which are not met yet.
      - A reference current that arrives after the supply was never benched.
      - minor
      - The startup bench has a fast DUT whose IREF starts 20 us late. With IREF
-       absent both boost devices still conduct partly (125 uA at tt), so the
-       hold-off is open and listed as pending (boost_hold_off).
+       absent a hold-off node forces both boosts and the class-AB pair off
+       (F5 below).
      - startup.
    * - R10
      - pb_out had no MODE port for the transmission gate of the Rc segment.
      - minor
      - pb_bias and pb_out carry MODE and MODEB. A MODE change while idle is one
        of the crossings run outside CI.
-     - Crossings run, not done yet (pending: crossings).
+     - mode_change bench at every corner (mode_change_settle,
+       mode_change_glitch), and the crossings page doc/crossings.rst.
    * - R11
      - Fast-mode Rc was 400 ohm in the tail budget but had to be at least
        420 ohm for stability.
@@ -151,3 +153,169 @@ transistor cut.
        ``signoff sim signoff/punbuf.toml loop`` at each corner on commit
        6173d4b; the margin is thin).
      - stability; settle_fast_* for the cost in tail time.
+
+Corner and layout closure
+-------------------------
+
+The first transistor cut was measured at every corner before the layout. Each
+finding below names the run that shows where it stands now. "Extracted" means
+``signoff sim signoff/punbuf.toml BENCH --corner C`` on the drawn buffer of
+commit dd00b44 or the whole sign-off run that CI makes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The boost gave only 1.5 to 2.2 mA at ss_hot with the column 0.2 V from
+       its rail, because its gate swung only as far as a mirror diode's own
+       gate voltage (about 1.05 V). Fast full swings took 3.15 and 3.51 us.
+     - serious
+     - Boost pair twice as wide, small gate diodes (1:40 and 1:15) driven 1:4,
+       so the gate swings about 1.4 V at ss_hot and the boost gives 3.7 to
+       4.0 mA there 0.25 V from the rail (schematic probe).
+     - settle_fast_rise, settle_fast_fall at every corner, extracted: worst
+       2.38 us (rise, ss_hot). The crossings at 85 C and 3.0 V with ff, sf,
+       fs and ss with bcs passives met settle_fast on the schematic.
+   * - F2
+     - The boost let go 10 to 30 mV short of the final value, and an Rc CL
+       tail of 0.8 us (fast) or 1.9 us (economy) followed at ss_hot.
+     - serious
+     - Finger-matched replicas, clamped class-AB gates and a stronger driver.
+       The boost no longer lets go early, but the 5 mV target is not met: it
+       now lets go late on rising steps, so the column is 13 to 47 mV past its
+       target (fast) and up to 79 mV (economy) when the boost supply current
+       falls back. Falling fast steps release within 5.5 mV except at ss_hot
+       (37 mV past).
+     - release_rise and release_fall printed by the settle benches at every
+       corner; open, described in the design notes.
+   * - F3
+     - A step from VDD-0.2 V to VDD/2 settled more slowly than the full swing
+       (2.43 us fast, 4.76 us economy at ff_hot).
+     - serious
+     - The higher driver gain shortens the proportional range.
+     - settle_steps_fast and settle_steps_eco at every corner, with 1 nF and
+       100 pF: extracted worst 2.01 and 4.67 us (ss_hot).
+   * - F4
+     - 45.3 degrees of phase margin at ff_hot (100 pF, fast mode) left nothing
+       for the wiring.
+     - serious
+     - Fast-mode Rc 84 then 92 um, and the layout's high-impedance nets cut to
+       a third. 51.4 degrees on the schematic with the 84 um segment; 47.6
+       degrees extracted with 92 um, short of the 50-degree target.
+     - stability at every corner; the ff cold crossings found no operating
+       point in the loop bench before its rshunt and stand in the pending
+       list.
+   * - F5
+     - With IREF absent both boost devices conducted (shoot-through).
+     - serious
+     - A HOLD node pulled up by long PMOS and down by 3 Iu forces both
+       comparators and the class-AB gates off without bias.
+     - boost_hold_off at every corner (hold_off bench, IREF at 0 A): at most
+       0.12 uA on the schematic. A weak reference of 10 to 100 nA is not
+       covered by a row (design notes).
+   * - F6
+     - The settle benches read the release at the 10 mV crossing, which
+       measures nothing.
+     - minor
+     - The release is the last fall of the pushing supply's current through
+       50 uA above idle, read from the supply sources alone, and the overshoot
+       is printed for each step.
+     - settle_fast and settle_eco prints at every corner.
+   * - F7
+     - The economy offset was -10.74 mV against 12, and a sample's offset
+       moved by up to 7.7 mV across the input range.
+     - serious
+     - No change was aimed at the offset. On the circuit of this round every
+       offset row reads within about 9.2 mV on the schematic at tt; we have
+       not traced why the economy figure moved.
+     - offset_* with 30 samples; linearity_mismatch with 30 samples, 2.32 mV
+       in one sample on the schematic, in the pending list.
+   * - F8
+     - About 0.2 V of overshoot at 100 pF at ff_hot.
+     - minor
+     - Not brought under 50 mV. The refractory hold stops the hunting, so the
+       column settles in 0.50 to 0.79 us, but the overshoot is 78 to 176 mV
+       (extracted); the design notes give the cause and the figures per corner.
+     - function and settle_steps 100 pF DUTs at every corner.
+
+Review of the comparator and boost changes
+------------------------------------------
+
+The clamps, the stronger gate drivers, the refractory hold, the hold-off and
+the longer fast Rc change the technique of the comparator path, so they were
+reviewed again by a reviewer who had no part in them and read only the
+specification and the design notes. The reviewer worked cases by hand and ran
+nothing. Seven findings came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - Phase margin with rsil at its low limit and ff devices: about 0.31
+       degree is lost per percent of Rc, so 11 % low rsil would leave about
+       44 degrees.
+     - serious
+     - Already a sign-off case: ff_hot runs with bcs passives, and the 47.6
+       degrees quoted are that corner. Cold ff with bcs passives is the
+       crossing ff_cold_bcs, whose loop runs found no operating point before
+       the loop bench's rshunt.
+     - stability at ff_hot; crossing ff_cold_bcs in the pending list.
+   * - V2
+     - The class-AB control NMOS and its floating-source copy may leave
+       saturation at ss, 3.0 V, -20 C, which would raise the class-AB NMOS
+       idle current and could explain the lost operating points at ss_cold.
+     - serious
+     - Not checked yet. The check is the control devices' vds - vdsat and the
+       class-AB idle current at ss_cold at three input levels.
+     - Open; listed in the closing note of this round.
+   * - V3
+     - Quiescent current under mismatch: the economy nominal leaves 0.3 uA to
+       the limit against a sample spread of +0.87 uA; the hold-off pull-up
+       costs 0.39 uA.
+     - serious
+     - Not fixed yet.
+     - iq_mismatch_fast, iq_mismatch_eco (pending).
+   * - V4
+     - A weak or slowly ramping reference: HOLD releases at 0.07 to 0.23 uA of
+       Iu, so in economy mode at ff, 3.6 V, -20 C the buffer stays held off up
+       to about 59 % of nominal IREF, with HOLD passing slowly through
+       mid-rail.
+     - minor
+     - Not fixed; no row covers IREF tolerance. An IREF sweep at the fast cold
+       and slow hot corners is the test.
+     - Open.
+   * - V5
+     - A DAC step that arrives during a refractory hold (0.27 to 0.43 us) finds
+       the needed boost held, and can take up to about 2.8 us at ss_hot.
+     - minor
+     - No fix: a line time of 2.5 us or more always ends the hold before the
+       next step. The minimum line time belongs in the datasheet.
+     - settle_steps holds steps 8 us apart only; a two-step bench is open.
+   * - V6
+     - The loop bench's rshunt changes which operating point is found at
+       ss_cold, and the notes do not say which state that is.
+     - minor
+     - With the shunt the ss_cold operating point of the extracted buffer has
+       the column at 1.49999 V for a 1.5 V input and 13.0 uA drawn, the
+       normal state that the schematic reaches without the shunt (1.49998 V,
+       13.0 uA). Margins with and without the shunt were compared at tt,
+       100 pF, fast mode only.
+     - stability; a comparison at every corner is open.
+   * - V7
+     - loop_pm.py takes the margin at the last downward 0 dB crossing only, so
+       a loop gain that crosses more than once could hide a lower margin.
+     - minor
+     - Not changed yet.
+     - Open.

@@ -7,13 +7,21 @@ mode.
 
 The input stage has an NMOS and a PMOS pair into a folded stacked mirror, whose
 class-AB control sets the gates GAP and GAN of a small push-pull pair on OUT. Two
-current comparators each hold a replica of one class-AB device against a
-threshold current. During a large step the replica's current rises past the
-threshold, and the comparator turns on a large boost device on COL through a
-push-pull gate driver. The class-AB current is the column error over Rc, so the
-boost lets go when the column is within a few millivolts. The resistor Rc (rsil)
-joins OUT to COL and sets the compensation zero; in fast mode a transmission
-gate bypasses its economy segment.
+current comparators each hold a one-finger replica of one class-AB device against
+a threshold current of a few times its idle. During a large step the replica's
+current rises past the threshold, and the comparator turns on a large boost
+device on COL through a current-mirror gate driver. The class-AB current is the
+column error over Rc, so the boost lets go when the column is close. The resistor
+Rc (rsil) joins OUT to COL and sets the compensation zero; in fast mode a
+transmission gate bypasses its economy segment.
+
+A few parts keep the boost well behaved. Source-follower clamps stop GAP and GAN
+about 0.8 V past idle during a slew, so the input stage brings them back
+quickly. A slope lead from COL (1 pF MIM per comparator) takes boost gain away
+above about 3 V/us, which matters at 100 pF. While one boost runs it holds the
+other comparator off for about 0.35 us (0.9 us in economy mode), so an overshoot
+at 100 pF is taken back by the class-AB loop instead of starting a hunt. With no
+reference current a hold-off node forces both boosts and the class-AB pair off.
 
 ```
              +---------+   NB PB NC PC   +-----------+   GAP, GAN   +------------+
@@ -36,49 +44,79 @@ gate bypasses its economy segment.
 | pb_out | VDD VSS MODE MODEB GAP GAN GBP GBN OUT COL |
 | punbuf | VDD VSS IREF MODE INP INN OUT COL |
 
-pb_comp has COL as a port beyond the plan. Each comparator takes a slope lead
-from the column through a 1 pF MIM capacitor, so that the boost lets go early
-enough at 100 pF (doc/design_notes.rst, "Boost hunting at 100 pF").
+pb_comp has COL as a port beyond the plan, for the slope lead
+(doc/design_notes.rst, "Boost hunting at 100 pF").
+
+## Layout
+
+![punbuf layout](doc/punbuf_layout.png)
+
+The buffer is drawn as one cell, punbuf, 144.4 x 88.4 um, by layout/punbuf.py in
+KLayout from the kit's PCells (layout/bias.py, input.py, comp.py and out.py draw
+the blocks, layout/top.py places and joins them). pb_comp and pb_input form the
+upper row, pb_out and pb_bias the lower one, sharing the VSS rail. The input
+pairs, the stacked mirror, the bias mirrors and the comparators' sinks, sources
+and driver mirrors are common-centroid with dummies. `make layout` writes
+build/gds/punbuf.gds, and the picture above was made by
+`klayout -zz -r layout/punbuf.py -rd png=doc/punbuf_layout.png`. Every row is
+judged on the extracted netlist of that GDS.
 
 ## Results
 
-This is the first transistor cut, on the schematic with estimated wire loads.
-Every figure comes from `signoff sim signoff/punbuf.toml BENCH --corner C`,
-one bench at one corner, on commit 6173d4b; the worst corner is the worst of
-the four sign-off corners (tt, ss_cold, ss_hot, ff_hot). CI runs the whole
-`signoff run` on every commit.
+Every figure below is from the extracted netlist of the drawn buffer, from the
+whole `signoff run signoff/punbuf.toml` that .ci/run makes, on a clean clone of
+commit dd00b44. A range is the spread over the bench's DUTs, steps or input
+levels at that corner. The offset and mismatch rows are 30 samples at tt.
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| function_tt, function (error at window end) | 5 mV | 0.074 mV | 0.658 mV (ss_hot) | met |
-| settle_fast_rise | 2.5 us | 1.78 us | 3.15 us (ss_hot) | unmet at ss_hot, pending |
-| settle_fast_fall | 2.5 us | 2.43 us | 3.51 us (ss_hot), 2.52 us (ss_cold) | unmet at ss_hot and ss_cold, pending |
-| settle_eco_rise | 6.0 us | 3.12 us | 5.33 us (ss_hot) | met |
-| settle_eco_fall | 6.0 us | 4.82 us | 6.73 us (ss_hot) | unmet at ss_hot, pending |
-| settle_fast stretch | 1.5 us | 1.78, 2.43 us | | missed |
-| iq_fast (tt only) | 16 uA | 12.7 to 13.5 uA | | met |
-| iq_eco (tt only) | 7 uA | 5.19 to 5.62 uA | | met |
-| iq_eco stretch | 4 uA | 5.19 to 5.62 uA | | missed |
-| linearity | 2 mV | 0.019 mV | 0.076 mV (ff_hot) | met |
-| offset, mean plus 3 sigma, 30 samples at tt | 12 mV | 8.95 mV (fast), -10.74 mV (eco) | | met |
-| stability (phase margin) | 45 deg | 51.3 deg | 45.3 deg (ff_hot, 100 pF, fast) | met, thin |
-| startup | 20 us | 0.97 to 3.44 us | 4.40 us (ss_hot) | met |
-| model_agreement | 10 % | | | not built, pending |
-| fault comparator_threshold | caught by iq_fast | | | caught in CI |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| function (error at window end) | 5 mV | 0.07 mV | 0.06 mV | 0.22 mV | 0.33 mV | met |
+| settle_fast_rise | 2.5 us | 1.54 us | 1.81 us | 2.38 us | 1.17 us | met |
+| settle_fast_fall | 2.5 us | 1.31 us | 1.34 us | 1.40 us | 1.66 us | met |
+| settle_eco_rise | 6.0 us | 3.29 us | 3.32 us | 3.97 us | 2.43 us | met |
+| settle_eco_fall | 6.0 us | 2.67 us | 2.30 us | 4.52 us | 3.24 us | met |
+| settle_fast stretch | 1.5 us | 1.54 us | 1.81 us | 2.38 us | 1.66 us | missed |
+| iq_fast (tt only) | 16 uA | 14.69 to 14.93 uA | | | | met |
+| iq_eco (tt only) | 7 uA | 6.33 to 6.50 uA | | | | met |
+| iq_eco stretch | 4 uA | 6.33 to 6.50 uA | | | | missed |
+| linearity | 2 mV | 0.015 mV | 0.21 mV | 0.024 mV | 0.055 mV | met |
+| offset_fast low, mid, high (mean and 3 sigma) | 12 mV | 7.4, 3.9, 6.2 mV | | | | met |
+| offset_eco low, mid, high (mean and 3 sigma) | 12 mV | 13.5, 6.9, 10.9 mV | | | | low missed, pending |
+| stability (phase margin) | 45 deg | 51.1 deg | 48.7 deg | 54.0 deg | 47.6 deg | met |
+| startup | 20 us | 2.37 us | 2.56 us | 3.61 us | 2.20 us | met |
+| settle_steps_fast (our own) | 2.5 us | 1.33 us | 1.37 us | 2.20 us | 1.26 us | met |
+| settle_steps_eco (our own) | 6.0 us | 2.58 us | 3.05 us | 4.26 us | 3.30 us | met |
+| mode_change_settle (our own) | 100 % | 54 % | 66 % | 97 % | 71 % | met |
+| mode_change_glitch (our own) | 50 mV | 0.18 mV | 0.13 mV | 0.19 mV | 0.25 mV | met |
+| boost_hold_off (our own) | 16 uA | 1.27 uA | 5.11 uA | 0.004 uA | 0.025 uA | met |
+| iq_mismatch_fast (our own, every sample) | 16 uA | 16.16 uA | | | | missed, pending |
+| iq_mismatch_eco (our own, every sample) | 7 uA | 7.20 uA | | | | missed, pending |
+| linearity_mismatch (our own, every sample) | 2 mV | 2.83 mV | | | | missed, pending |
+| model_agreement | 10 % | | | | | not built, pending |
+| fault comparator_threshold | caught by iq_fast | | | | | caught |
 
-signoff/pending lists every unmet row and every part not built yet (the
-model, the layout, the drawn configuration, two faults, the datasheet and the
-crossings run outside CI), each with its reason. `make test` prints it.
+The drawn configuration (signoff/punbuf_drawn.toml) adds DRC, LVS and
+extraction of the punbuf cell, the function_drawn row at tt, ss_hot and ff_hot,
+and the centroid_swap fault, which LVS must catch. signoff/pending lists every
+unmet row and every part not built yet, each with its reason; `make test`
+prints it.
 
 ## Set-up
 
 ```
-make          # function bench at tt through signoff sim, prints its figures
-make test     # pytest, the whole signoff run, then the pending list
+make          # draws the layout, then the function bench at tt through signoff sim
+make test     # pytest, the layout, both signoff runs, then the pending list
 ```
 
 CI runs `bash .ci/run`, which installs make, patch, pytest and matplotlib and
-then calls `make test`.
+then calls `make test`. `make -j3 crossings` runs nine benches at the six
+crossing corners of crossings/punbuf.toml outside CI and writes
+doc/crossings.rst (about 20 minutes on 3 cores).
+
+| configuration | kind | what it holds |
+|---|---|---|
+| signoff/punbuf.toml | models | every locked row, the rows of our own, the comparator_threshold fault; punbuf judged on its extracted layout |
+| signoff/punbuf_drawn.toml | analog | DRC, LVS and extraction of the drawn punbuf, the function_drawn row and the centroid_swap fault |
 
 ## Tools
 
@@ -86,10 +124,12 @@ then calls `make test`.
 |---|---|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice | every bench, with the kit's OSDI models |
-| IHP SG13G2 open PDK | sg13_hv devices, rsil and cap_cmim, under PDK_ROOT |
-| python3 with numpy | the post scripts of dc_lin and loop |
-| pytest | tests of the post scripts |
-| make, patch | the two commands; patch applies the planted fault |
+| KLayout | the layout script (klayout -zz) and, through signoff, DRC |
+| Magic, netgen | LVS and extraction, through signoff |
+| IHP SG13G2 open PDK | sg13_hv devices, rsil and cap_cmim and their PCells, under PDK_ROOT |
+| python3 with numpy | the post scripts of dc_lin and loop, the crossings report |
+| pytest | tests of the post scripts and the crossings report |
+| make, patch | the two commands; patch applies the planted faults |
 
 ## Documents
 
@@ -97,3 +137,4 @@ then calls `make test`.
 |---|---|
 | doc/design_review.rst | each review finding, its fix and the row or run that covers it |
 | doc/design_notes.rst | each design failure met so far, its cause and fix |
+| doc/crossings.rst | every figure of the crossings run, made by crossings/report.py |
