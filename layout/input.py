@@ -5,7 +5,6 @@ from parts import GATE_TAB, Drawing, box
 
 RAIL = 1.5
 PITCH = 0.6
-SHORTEST = 0.6
 FINGER_GAP = 0.3
 GROUP_GAP = 1.0
 TAB_GAP = 1.2
@@ -315,18 +314,7 @@ def draw_input(cell, origin=(0.0, 0.0)):
 
     # tracks from their first tap to their last, and out to their lanes
     # A port with one tap gets a short stub of track, for its label and the top level.
-    port_tracks = [(net, middle[net]) for net in PORTS]
-    for key in port_tracks:
-        taps.setdefault(key, [])
-    spans = defaultdict(list)
-    for (net, y), xs in taps.items():
-        if net in lane:
-            xs = xs + [lane[net]]
-            d.via(lane[net], y)
-            spans[net].append(y)
-        if (net, y) in port_tracks and max(xs) - min(xs) < SHORTEST:
-            xs = xs + [min(xs) + SHORTEST if min(xs) < width / 2 else max(xs) - SHORTEST]
-        d.wire("Metal2", [(min(xs), y), (max(xs), y)])
+    spans = d.join_taps(taps, lane, [(net, middle[net]) for net in PORTS], width)
     spans["VSS"] += [vss, ptap]
     spans["VDD"] += [ntap, vdd]
     for net, ys in spans.items():

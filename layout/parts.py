@@ -1,4 +1,6 @@
 # Drawing primitives for the punbuf layout, on the kit's SG13_dev PCells
+from collections import defaultdict
+
 import pya
 
 LIBRARY = "SG13_dev"
@@ -220,6 +222,25 @@ class Drawing:
         self.via(b.x, b.y)
         self.wire("Metal2", [(a.x, a.y), (x, a.y), (x, b.y), (b.x, b.y)])
 
+
+    def join_taps(self, taps, lanes, ports, width, shortest=0.6):
+        """Metal2 tracks through their taps, each net's lane joined with a via.
+
+        A port track with a single tap is stretched to the shortest length that
+        still carries a label. Returns the track heights that each lane meets.
+        """
+        for key in ports:
+            taps.setdefault(key, [])
+        spans = defaultdict(list)
+        for (net, y), xs in taps.items():
+            if net in lanes:
+                xs = xs + [lanes[net]]
+                self.via(lanes[net], y)
+                spans[net].append(y)
+            if (net, y) in ports and max(xs) - min(xs) < shortest:
+                xs = xs + [min(xs) + shortest if min(xs) < width / 2 else max(xs) - shortest]
+            self.wire("Metal2", [(min(xs), y), (max(xs), y)])
+        return spans
 
 def finish(cell):
     """Flatten the kit's PCells into the cell and drop their texts and pin shapes.
