@@ -1,6 +1,9 @@
 punbuf hold_off: supply current with no reference current, three input levels, both modes
 .include $ROOT/ip/punbuf.spice
 .option method=gear reltol=1e-4
+* With no reference the nodes of the bias carry nanoamperes, and the operating point
+* needs a path to ground at each node to converge. 1e13 ohm draws under a picoampere.
+.option rshunt=1e13
 
 .param lvl1={vdd/2} lvl2=0.2 lvl3={vdd-0.2} dwell=30u
 .csparam dwell={dwell}

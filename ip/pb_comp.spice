@@ -33,14 +33,15 @@ XMOP3 SP NB VSS VSS sg13_hv_nmos w=2u l=8u
 XMSP2 CP SP VSS VSS sg13_hv_nmos w=12u l=0.45u
 
 * pull-down comparator
-* One 1u finger of the three-finger class-AB NMOS against 5 Iu. At 3 Iu the replica came
-* close enough to its threshold at ss_cold that the operating point was not found.
-XMRN CN GAN VSS VSS sg13_hv_nmos w=1u l=0.6u
+* One finger of the class-AB NMOS drawn at twice its width and length, against 4 Iu. The larger
+* replica halves its mismatch, and at its lower drain-induced gain it draws a third less idle
+* current. At a 3 Iu threshold the old replica came close enough to it at ss_cold that the
+* operating point was not found.
+XMRN CN GAN VSS VSS sg13_hv_nmos w=2u l=1.2u
 XMTN1 CN PB VDD VDD sg13_hv_pmos w=2u l=4u
 XMTN2 CN PB VDD VDD sg13_hv_pmos w=2u l=4u
 XMTN3 CN PB VDD VDD sg13_hv_pmos w=2u l=4u
 XMTN4 CN PB VDD VDD sg13_hv_pmos w=2u l=4u
-XMTN5 CN PB VDD VDD sg13_hv_pmos w=2u l=4u
 
 * pull-down driver, 1:4 then 1:15 into the boost
 XMDN CN CN VDD VDD sg13_hv_pmos w=10u l=0.4u
@@ -69,10 +70,10 @@ XCHP HP VSS cap_cmim w=10u l=10u
 XMIP CP HP VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * hold-off without bias
-* With no reference current the sinks on HOLD stop, the long pull-up (0.4 uA) takes it
+* With no reference current the sinks on HOLD stop, the long pull-up (0.23 uA) takes it
 * high, and both boosts and the class-AB pair are held off.
-XMHK1 HOLD VSS HKM VDD sg13_hv_pmos w=0.3u l=40u
-XMHK2 HKM VSS VDD VDD sg13_hv_pmos w=0.3u l=40u
+XMHK1 HOLD VSS HKM VDD sg13_hv_pmos w=0.15u l=40u
+XMHK2 HKM VSS VDD VDD sg13_hv_pmos w=0.15u l=40u
 XMHS1 HOLD NB VSS VSS sg13_hv_nmos w=2u l=8u
 XMHS2 HOLD NB VSS VSS sg13_hv_nmos w=2u l=8u
 XMHS3 HOLD NB VSS VSS sg13_hv_nmos w=2u l=8u

@@ -49,14 +49,16 @@ XMA2 GAPC ABN GAN VSS sg13_hv_nmos w=2u l=1u
 XMA3 GAP PC GAPC VSS sg13_hv_nmos w=2u l=1u
 
 * class-AB bias, Iu/2 a stack
-* Each stack copies one output device at a third of its width in series with half a control device,
-* so the output pair idles near 3 Iu while the control devices carry Iu/2.
+* Each stack copies one output device in series with half a control device, so the output pair
+* idles near 3 Iu while the control devices carry Iu/2. The copies are drawn at twice the length
+* and four times the area of a third of the output device, and the widths set the idle current at
+* tt. At 0.6 um they set most of the idle current's spread over mismatch.
 XMS1 ABN PB ABNS VDD sg13_hv_pmos w=2u l=4u
 XMS7 ABNS PB VDD VDD sg13_hv_pmos w=2u l=4u
-XMS2 ABN ABN ANS VSS sg13_hv_nmos w=1u l=1u
-XMS3 ANS ANS VSS VSS sg13_hv_nmos w=1u l=0.6u
+XMS2 ABN ABN ANS VSS sg13_hv_nmos w=2u l=2u
+XMS3 ANS ANS VSS VSS sg13_hv_nmos w=3.4u l=1.2u
 XMS4 ABP NB ABPS VSS sg13_hv_nmos w=2u l=8u
 XMS8 ABPS NB VSS VSS sg13_hv_nmos w=2u l=8u
-XMS5 ABP ABP APS VDD sg13_hv_pmos w=1u l=1u
-XMS6 APS APS VDD VDD sg13_hv_pmos w=2.67u l=0.6u
+XMS5 ABP ABP APS VDD sg13_hv_pmos w=2u l=2u
+XMS6 APS APS VDD VDD sg13_hv_pmos w=8.5u l=1.2u
 .ends pb_input

@@ -34,6 +34,9 @@ UPPER = ["VSS", "HOLD", "CN", "PB", "SN", "HN", "HOLDB"]
 PORTS = ["NB", "PB", "GAP", "GAN", "GBP", "GBN", "COL"]
 
 
+REPLICA_SHIFT = 2.5
+
+
 def draw_comp(cell, origin=(0.0, 0.0)):
     # threshold, lead and hold sinks on NB: name, drain net on the lower tracks, rotation, gate side
     sinks = [
@@ -63,7 +66,6 @@ def draw_comp(cell, origin=(0.0, 0.0)):
         ("XMON2", "SN", "left"),
         ("XMON3", "SN", "left"),
         ("XMTN4", "CN", "left"),
-        ("XMTN5", "CN", "left"),
         ("DP2", "VDD", "right"),
     ]
     source = ("pmosHV", 2, 4)
@@ -73,10 +75,10 @@ def draw_comp(cell, origin=(0.0, 0.0)):
         ("XMHN", "nmosHV", 8, 0.45, "GBN", "GBN"),
         ("XMQP", "nmosHV", 4, 0.45, "HN", "CP"),
         ("XMIP", "nmosHV", 2, 0.45, "CP", "HP"),
-        ("XMRN", "nmosHV", 1, 0.6, "CN", "GAN"),
         ("XMHI1", "nmosHV", 0.5, 0.45, "HOLDB", "HOLD"),
         ("XMXP", "nmosHV", 1, 0.45, "CP", "HOLD"),
         ("XMXB", "nmosHV", 0.5, 0.45, "GAN", "HOLD"),
+        ("XMRN", "nmosHV", 2, 1.2, "CN", "GAN"),
     ]
     pmos_upper = [
         ("XMIN", "pmosHV", 4, 0.4, "CN", "HN"),
@@ -204,7 +206,9 @@ def draw_comp(cell, origin=(0.0, 0.0)):
         gate[name] = d.gate_contact(m[name], side)[0]
         x = m[name].activ.right + TAB_GAP
     sinks_right = x - TAB_GAP
-    upright(nmos_singles, sinks_right + LANE_GAP, sink_y, 90)
+    x = upright(nmos_singles[:-1], sinks_right + LANE_GAP, sink_y, 90)
+    # The replica stands apart, so its lanes pass between those of the PMOS rows above.
+    upright(nmos_singles[-1:], x + REPLICA_SHIFT, sink_y, 90)
     sink_top = max(m[row[0]].activ.top for row in sinks)
     lower = {net: sink_top + 0.7 + PITCH * i for i, net in enumerate(LOWER)}
 
@@ -231,8 +235,8 @@ def draw_comp(cell, origin=(0.0, 0.0)):
 
     # hold-off pull-up: two long devices along the block, gates joined in poly
     hold_y = ntap_y + 1.0 + 0.27 + 0.62
-    m["XMHK2"] = d.mos("XMHK2", "pmosHV", x0, hold_y, 0.3, 40, rot=0)
-    m["XMHK1"] = d.pcell("XMHK1", "pmosHV", x0, hold_y + 1.5, 180, w=um(0.3), l=um(40), ng="1")
+    m["XMHK2"] = d.mos("XMHK2", "pmosHV", x0, hold_y, 0.15, 40, rot=0)
+    m["XMHK1"] = d.pcell("XMHK1", "pmosHV", x0, hold_y + 1.5, 180, w=um(0.15), l=um(40), ng="1")
     hold_top = m["XMHK1"].activ.top
     upper_y = hold_top + GATE_TAB + 0.13 + 0.6
     upper = {net: upper_y + PITCH * i for i, net in enumerate(UPPER)}
@@ -337,7 +341,7 @@ def draw_comp(cell, origin=(0.0, 0.0)):
         to_rail(m[name], "top", vdd, "VDD")
     d.to_lane(m["DP1"], "bottom", "left", vdd)
     d.to_lane(m["DP2"], "bottom", "right", vdd)
-    gate_line("XMTN1", "XMTN5")
+    gate_line("XMTN1", "XMTN4")
     gate_to("XMTN1", "PB", upper)
     for name, net, side in sources:
         if net in upper:

@@ -49,8 +49,8 @@ def draw_input(cell, origin=(0.0, 0.0)):
         ("DM2", "nmosHV", 0.5, 4, 90, "right"),
     ]
     nmos_bias = [
-        ("XMS3", "nmosHV", 1, 0.6, 90, "right"),
-        ("XMS2", "nmosHV", 1, 1, 270, "right"),
+        ("XMS3", "nmosHV", 3.4, 1.2, 90, "right"),
+        ("XMS2", "nmosHV", 2, 2, 270, "right"),
     ]
     nmos_control = [
         ("XMF2", "nmosHV", 2, 1, 270, "left"),
@@ -79,8 +79,8 @@ def draw_input(cell, origin=(0.0, 0.0)):
         ("DP2", "pmosHV", 2, 4, 270, "right"),
     ]
     pmos_bias = [
-        ("XMS5", "pmosHV", 1, 1, 90, "left"),
-        ("XMS6", "pmosHV", 2.67, 0.6, 270, "left"),
+        ("XMS5", "pmosHV", 2, 2, 90, "left"),
+        ("XMS6", "pmosHV", 8.5, 1.2, 270, "left"),
     ]
 
     d = Drawing(cell, origin)
