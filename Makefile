@@ -6,12 +6,13 @@ all: layout
 test:
 	python3 -m pytest -q tests
 	$(MAKE) -B layout
+	python3 layout/rules.py build/gds/punbuf.gds --cell punbuf
 	signoff run signoff/punbuf.toml
 	signoff run signoff/punbuf_drawn.toml
 	cat signoff/pending
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-LAYOUT_SCRIPTS = $(wildcard layout/*.py)
+LAYOUT_SCRIPTS = $(filter-out layout/rules.py,$(wildcard layout/*.py))
 
 .PHONY: layout blocks
 
