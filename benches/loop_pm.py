@@ -1,8 +1,8 @@
 """Phase margin and unity-gain frequency of the loop bench, one pair a DUT.
 
 The loop deck writes, for each DUT, the loop gain T = -V(OUT)/V(INN) as three columns:
-frequency in Hz, real part, imaginary part. The margin is taken at the last downward
-0 dB crossing. The phase is unwrapped along the sweep from its lowest frequency, whose
+frequency in Hz, real part, imaginary part. The margin is the smallest of those at every
+downward 0 dB crossing, so a loop gain that comes back above 0 dB cannot hide a worse one. The phase is unwrapped along the sweep from its lowest frequency, whose
 phase is taken in (-270, 90] degrees, so a loop whose phase runs past -180 before the
 crossing gets a negative margin and is never folded back into a positive one.
 
@@ -46,7 +46,7 @@ def read_gain(path):
 
 
 def phase_margin(frequencies, gains):
-    """(phase margin in degrees, unity-gain frequency in Hz) at the last downward 0 dB crossing."""
+    """(phase margin in degrees, unity-gain frequency in Hz) at the worst downward 0 dB crossing."""
     frequencies = np.asarray(frequencies, dtype=float)
     gains = np.asarray(gains, dtype=complex)
     magnitude_db = 20.0 * np.log10(np.abs(gains))
@@ -54,7 +54,6 @@ def phase_margin(frequencies, gains):
     downward = np.nonzero((magnitude_db[:-1] >= 0.0) & (magnitude_db[1:] < 0.0))[0]
     if downward.size == 0:
         raise LoopError("the loop gain never falls through 0 dB in the sweep")
-    k = int(downward[-1])
 
     phase = np.degrees(np.unwrap(np.angle(gains)))
     # lowest-frequency phase into (-270, 90]
@@ -63,11 +62,14 @@ def phase_margin(frequencies, gains):
         raise LoopError(f"the loop gain is inverted at {frequencies[0]:g} Hz "
                         f"(phase {phase[0]:.1f} deg, {magnitude_db[0]:.1f} dB)")
 
-    # linear in log frequency between the two samples either side
-    fraction = magnitude_db[k] / (magnitude_db[k] - magnitude_db[k + 1])
-    log_f = math.log10(frequencies[k]) + fraction * (math.log10(frequencies[k + 1]) - math.log10(frequencies[k]))
-    phase_at_unity = phase[k] + fraction * (phase[k + 1] - phase[k])
-    return 180.0 + phase_at_unity, 10.0 ** log_f
+    crossings = []
+    for k in downward:
+        # linear in log frequency between the two samples either side
+        fraction = magnitude_db[k] / (magnitude_db[k] - magnitude_db[k + 1])
+        log_f = math.log10(frequencies[k]) + fraction * (math.log10(frequencies[k + 1]) - math.log10(frequencies[k]))
+        phase_at_unity = phase[k] + fraction * (phase[k + 1] - phase[k])
+        crossings.append((180.0 + phase_at_unity, 10.0 ** log_f))
+    return min(crossings)
 
 
 def main():

@@ -91,22 +91,27 @@ def test_integrator_with_a_pole_gives_its_margin(gain, pole):
     assert pm == pytest.approx(expected_pm, abs=0.3)
 
 
-@pytest.mark.parametrize("order", ["steeper_phase_last", "steeper_phase_first"])
-def test_last_downward_crossing_is_taken(order):
+@pytest.mark.parametrize("order", ["worse_crossing_last", "worse_crossing_first"])
+def test_worst_downward_crossing_is_taken(order):
     # the magnitude falls through 0 dB, rises back above it and falls again; the phase
-    # at the two crossings differs, in both orders
+    # at the two crossings differs, and the worse crossing comes first or last
     frequencies = np.logspace(3, 7, 5)
     magnitudes = np.array([10.0, 0.5, 2.0, 0.5, 0.1])
     phases = np.array([-10.0, -100.0, -110.0, -150.0, -170.0])
-    if order == "steeper_phase_first":
+    first, second = (0, 1), (2, 3)
+    if order == "worse_crossing_first":
         phases = np.array([-10.0, -150.0, -110.0, -100.0, -170.0])
     gains = magnitudes * np.exp(1j * np.radians(phases))
 
     pm, ugf = loop_pm.phase_margin(frequencies, gains)
-    fraction = 20 * math.log10(2.0) / (20 * math.log10(2.0) - 20 * math.log10(0.5))
-    expected_phase = phases[2] + fraction * (phases[3] - phases[2])
-    assert pm == pytest.approx(180.0 + expected_phase, abs=1e-6)
-    assert ugf == pytest.approx(10 ** (5 + fraction), rel=1e-6)
+    falls = {first: 20 * math.log10(10.0) / (20 * math.log10(10.0) - 20 * math.log10(0.5)),
+             second: 20 * math.log10(2.0) / (20 * math.log10(2.0) - 20 * math.log10(0.5))}
+    margins = {pair: 180.0 + phases[pair[0]] + fraction * (phases[pair[1]] - phases[pair[0]])
+               for pair, fraction in falls.items()}
+    worse = min(margins, key=margins.get)
+    assert worse == (second if order == "worse_crossing_last" else first)
+    assert pm == pytest.approx(margins[worse], abs=1e-6)
+    assert ugf == pytest.approx(10 ** (3 + worse[0] + falls[worse]), rel=1e-6)
 
 
 def test_no_crossing_fails():
