@@ -13,8 +13,10 @@ from pathlib import Path
 
 EXIT_LINE = re.compile(r"^signoff sim exit status (\d+)$")
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): ")
-FIGURE_ITEM = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+FIGURE_ITEM = re.compile(r"^([A-Za-z_]\w*)=([^\s(]+)(?:\(sigma (\S+)\))?$")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+# the netlists that values.csv names, as the page words them
+NETLISTS = {"schematic": "schematic", "configured": "extracted netlist of the drawn buffer"}
 COMMAND = "signoff sim crossings/punbuf.toml BENCH --corner C --out build/crossings/BENCH_C"
 
 
@@ -74,7 +76,11 @@ def read_log(path, run):
             matches = [FIGURE_ITEM.match(item) for item in items]
             if all(matches):
                 for match in matches:
-                    run.figures[(match.group(1), condition)] = parse_figure(match.group(2), where)
+                    figure = parse_figure(match.group(2), where)
+                    # a mismatch summary adds the spread of the samples
+                    if match.group(3) is not None:
+                        figure += f" (sigma {parse_figure(match.group(3), where)})"
+                    run.figures[(match.group(1), condition)] = figure
             else:
                 run.failures.append((condition, text))
             continue
@@ -110,6 +116,8 @@ def read_values(path, run):
             raise ReportError(f"{where}: value {text!r} is not a number") from None
         if not math.isfinite(value):
             raise ReportError(f"{where}: value {text!r} is not finite")
+        if netlist not in NETLISTS:
+            raise ReportError(f"{where}: netlist {netlist!r} is none of {', '.join(NETLISTS)}")
         run.values.setdefault(name, []).append((value, unit))
         run.netlists.add(netlist)
 
@@ -226,7 +234,7 @@ def passives(corner):
 def render(corners, benches, runs, commit):
     names = [corner["name"] for corner in corners]
     netlists = sorted({netlist for run in runs.values() for netlist in run.netlists})
-    source = " and the ".join(netlists) if netlists else "the schematic"
+    source = " and the ".join(NETLISTS[netlist] for netlist in netlists) if netlists else "schematic"
 
     lines = [
         "Crossings",

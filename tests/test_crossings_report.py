@@ -86,6 +86,46 @@ def test_figure_keeps_sign_and_order(text, shown):
     assert report.parse_figure(text, "here") == shown
 
 
+# mismatch summaries and netlists
+
+def test_mismatch_summary_is_a_figure_not_a_failure(tmp_path):
+    log = tmp_path / "idle_hot.log"
+    log.write_text("idle hot: iq_fast=13.2..14.1\n"
+                   "idle hot mismatch: iq_fast=12.84..14.087(sigma 0.258), iq_eco=5.33..6.29(sigma 0.182)\n"
+                   "signoff sim exit status 0\n")
+    run = report.Run("idle", "hot")
+    report.read_log(log, run)
+    assert run.failures == []
+    assert run.figures[("iq_fast", "mismatch")] == "12.84 to 14.087 (sigma 0.258)"
+    assert run.figures[("iq_eco", "mismatch")] == "5.33 to 6.29 (sigma 0.182)"
+    assert run.figures[("iq_fast", "")] == "13.2 to 14.1"
+
+
+def test_garbled_sigma_is_a_failure(tmp_path):
+    log = tmp_path / "idle_hot.log"
+    log.write_text("idle hot mismatch: iq_fast=12.84..14.087(sigma lots)\nsignoff sim exit status 0\n")
+    with pytest.raises(report.ReportError, match="not a number"):
+        report.read_log(log, report.Run("idle", "hot"))
+
+
+@pytest.mark.parametrize("netlist, words", [("configured", "extracted netlist of the drawn buffer"),
+                                            ("schematic", "schematic")])
+def test_netlist_is_named_on_the_page(tmp_path, netlist, words):
+    path = tmp_path / "values.csv"
+    path.write_text(f"row,where,value,unit,netlist\nstability,hot,50.1,deg,{netlist}\n")
+    run = report.Run("loop", "hot", rows={"stability": "met"}, figures={("pm", ""): "50.1"})
+    report.read_values(path, run)
+    page = report.render([{"name": "hot"}], ["loop"], {("loop", "hot"): run}, "abc1234")
+    assert f"Every row value was read on the {words}." in page
+
+
+def test_unknown_netlist_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nstability,hot,50.1,deg,layout\n")
+    with pytest.raises(report.ReportError, match="netlist 'layout'"):
+        report.read_values(path, report.Run("loop", "hot", rows={"stability": "met"}))
+
+
 # the commit
 
 def test_commit_notes_uncommitted_changes_but_not_the_page(tmp_path):
