@@ -255,14 +255,41 @@ under 0.1 us.
 Idle current under mismatch
 ---------------------------
 
-The idle bench at tt reads 14.96 to 15.36 uA (fast) and 6.46 to 6.70 uA
-(economy), inside the limits. Over 30 mismatch samples the spread is about
-plus or minus 1.5 uA in fast mode, so 10 of 150 fast values and 18 of 150
-economy values exceed 16 and 7 uA (worst 17.05 and 7.57 uA). The spread follows
-the class-AB idle current, which the replicas copy. These rows stand in the
-pending list. The figures in this and the sections above come from
-``signoff sim signoff/punbuf.toml BENCH --corner C`` on the circuit of commit
-10ed7ba, except where a probe deck is named.
+On the circuit of commit 10ed7ba the idle bench at tt read 14.96 to 15.36 uA
+(fast) and 6.46 to 6.70 uA (economy), inside the limits, but over 30 mismatch
+samples 10 of 150 fast values and 18 of 150 economy values exceeded 16 and
+7 uA (worst 17.05 and 7.57 uA on the schematic, 16.16 and 7.20 uA extracted).
+
+We found the cause with a sensitivity run on the schematic: a 1 mV source in
+series with each gate in turn, the supply current read at the operating point,
+and each device's share scaled by its threshold sigma from the kit's mismatch
+model (7 mV um for NMOS, 4.5 mV um for PMOS). The spread was 0.54 uA (fast) and
+0.30 uA (economy) for one sigma. Most of it came from the class-AB bias copies,
+XMS3 at 1/0.6 um alone giving 0.32 uA, and from the NMOS replica XMRN
+(1/0.6 um, 0.20 uA), whose drain sits near VDD, so it also drew 1.5 uA at rest
+instead of a third of the class-AB current. At 0.15 V in economy mode the
+replica gave half of the whole spread.
+
+The fix has three parts:
+
+- The class-AB bias copies and control halves (XMS2, XMS3, XMS5, XMS6) are drawn
+  at twice the length and four times the area. The widths were set so that the
+  output pair still idles at 3.1 uA at tt.
+- The NMOS replica is 2/1.2 um. It draws a third less at rest, so its threshold
+  went from 5 to 4 Iu to keep the trip point (about 11 Iu of class-AB current).
+- The NC and PC cascode bias stacks run at Iu/4 instead of Iu/2, with widths
+  chosen to hold NC and PC within 10 mV of their old levels, and the hold-off
+  pull-up is 0.15 um wide (0.23 uA instead of 0.38 uA).
+
+The sensitivity sum fell to 0.35 uA (fast) and 0.19 uA (economy). At ss_hot the
+idle current of the output pair moved from 2.28 to 2.03 uA (fast), and the
+replica's share of the class-AB current now changes more over corners
+(0.35 at tt, 0.48 at ss_hot), which makes the pull-down boost fire a little
+longer at ss_hot. The whole sign-off run on the extracted buffer
+(``signoff run signoff/punbuf.toml`` on commit 36ca599) reads iq_fast 13.72 to
+13.96 uA and iq_eco 5.77 to 6.10 uA at tt, and the 30 samples at most 14.41 and
+6.63 uA. The slowest fast step moved from 2.38 to 2.08 us (rise, ss_hot), and
+the worst phase margin from 47.6 to 48.3 degrees (ss_cold, 100 pF, fast mode).
 
 Wiring on the high-impedance nodes
 ----------------------------------
@@ -323,21 +350,35 @@ tail current while slewing) rather than a change in the boost path.
 Economy offset on the extracted buffer
 --------------------------------------
 
-The whole sign-off run on the extracted buffer (CI on a clean clone of commit
-dd00b44) read offset_eco_low as 13.50 mV, mean and 3 sigma of its 30 samples,
-against 12 mV. The samples have a mean of 1.80 mV and a sigma of 3.90 mV, against
-about 2.7 mV on the schematic (8.58 mV for the row there). Rerunning the extracted
-buffer with another seed (``--seed 7``) read 8.38 mV, so a 30-sample estimate of
-3 sigma moves by tens of percent here. We do not sign off on a chosen seed, so the
-row stands in the pending list with the figure of the sign-off seed.
+The whole sign-off run on the extracted buffer of commit dd00b44 read
+offset_eco_low as 13.50 mV, mean and 3 sigma of its 30 samples, against 12 mV.
+With another seed (``--seed 7``) it read 8.38 mV, and after the idle current
+change (commit 36ca599) it read -12.09 mV, now on the low side. The same change
+moved the schematic figure from 8.58 to 12.37 mV. Adding or removing a device
+changes which random draws each device gets, so a 30-sample estimate of 3 sigma
+moves by tens of percent. We do not sign off on a chosen seed, so the row stands
+in the pending list with the figure of the sign-off seed.
 
-Per sample, the economy and fast offsets in the PMOS-pair region hardly
-correlate. At Iu of 0.4 uA the top sources and the bottom mirror run in weak
-inversion, where their threshold mismatch passes to the input almost one to
-one, so they and not the pair set the economy figure. Larger mirror devices
-would cut it, but they load the folding nodes and the margin at ff_hot is
-47.6 degrees. Splitting the bottom mirror into halves as drawn did not make it
-worse on the schematic (7.56 mV for the row, 30 samples at tt).
+The sensitivity run of the section above, applied to the offset, gives a
+one-sigma economy offset of 3.07 mV at 0.2 V. The bottom mirror (XMM1, XMM2,
+1/4 um) gives 1.78 mV a device, because at 0.74 uA it runs in moderate
+inversion and its threshold mismatch reaches the input almost one to one. The
+PMOS pair gives 0.80 mV a device, the NMOS tail switches 0.70 mV and each top
+source 0.47 mV. A larger mirror is the obvious cure, but its gate node W1 then
+carries a pole near the unity-gain frequency. At 2.25 times the area the
+economy margin at ff_hot fell by 12 degrees on the schematic, at 1.44 times by
+4 degrees (5 degrees in fast mode at ss_cold), and the drawn wiring already
+costs 6 to 9 degrees. Three attempts are recorded in doc/attempts/. The same
+causes set linearity_mismatch, whose attempts are recorded beside them.
+
+Hold-off bench without an operating point
+-----------------------------------------
+
+After the idle current change the hold_off bench found no operating point at tt
+on the schematic ("timestep too small" at IREF). With no reference the bias
+nodes carry nanoamperes, and the solver had no path to ground at some of them.
+The bench now has ``.option rshunt=1e13``, which draws under a picoampere a
+node, and reads 6.9 nA at tt.
 
 Operating points found by the transient fallback
 ------------------------------------------------

@@ -159,8 +159,9 @@ Corner and layout closure
 
 The first transistor cut was measured at every corner before the layout. Each
 finding below names the run that shows where it stands now. "Extracted" means
-``signoff sim signoff/punbuf.toml BENCH --corner C`` on the drawn buffer of
-commit dd00b44 or the whole sign-off run that CI makes.
+``signoff sim signoff/punbuf.toml BENCH --corner C`` on the drawn buffer, or
+the whole ``signoff run signoff/punbuf.toml``, on commit 36ca599 unless a row
+names another.
 
 .. list-table::
    :header-rows: 1
@@ -180,18 +181,19 @@ commit dd00b44 or the whole sign-off run that CI makes.
        so the gate swings about 1.4 V at ss_hot and the boost gives 3.7 to
        4.0 mA there 0.25 V from the rail (schematic probe).
      - settle_fast_rise, settle_fast_fall at every corner, extracted: worst
-       2.38 us (rise, ss_hot). The crossings at 85 C and 3.0 V with ff, sf,
-       fs and ss with bcs passives met settle_fast on the schematic.
+       2.08 us (rise, ss_hot). The crossings at 85 C and 3.0 V with ff, sf,
+       fs and ss with bcs passives met settle_fast on the extracted buffer
+       (worst 2.01 us, sf_hot_low fall).
    * - F2
      - The boost let go 10 to 30 mV short of the final value, and an Rc CL
        tail of 0.8 us (fast) or 1.9 us (economy) followed at ss_hot.
      - serious
      - Finger-matched replicas, clamped class-AB gates and a stronger driver.
        The boost no longer lets go early, but the 5 mV target is not met: it
-       now lets go late on rising steps, so the column is 13 to 47 mV past its
-       target (fast) and up to 79 mV (economy) when the boost supply current
-       falls back. Falling fast steps release within 5.5 mV except at ss_hot
-       (37 mV past).
+       now lets go late on rising steps, so the column is 19 to 66 mV past its
+       target (fast) and 8 to 77 mV (economy) when the boost supply current
+       falls back (extracted). Falling steps release within 5.7 mV except at
+       ss_hot (36 mV past in fast mode, 16 mV in economy mode).
      - release_rise and release_fall printed by the settle benches at every
        corner; open, described in the design notes.
    * - F3
@@ -200,24 +202,24 @@ commit dd00b44 or the whole sign-off run that CI makes.
      - serious
      - The higher driver gain shortens the proportional range.
      - settle_steps_fast and settle_steps_eco at every corner, with 1 nF and
-       100 pF: extracted worst 2.01 and 4.67 us (ss_hot).
+       100 pF: extracted worst 1.94 and 4.31 us (ss_hot).
    * - F4
      - 45.3 degrees of phase margin at ff_hot (100 pF, fast mode) left nothing
        for the wiring.
      - serious
      - Fast-mode Rc 84 then 92 um, and the layout's high-impedance nets cut to
-       a third. 51.4 degrees on the schematic with the 84 um segment; 47.6
-       degrees extracted with 92 um, short of the 50-degree target.
-     - stability at every corner; the ff cold crossings found no operating
-       point in the loop bench before its rshunt and stand in the pending
-       list.
+       a third. 51.4 degrees on the schematic with the 84 um segment; 48.3
+       degrees extracted with 92 um (ss_cold, 100 pF, fast mode; 48.6 degrees
+       at ff_hot), short of the 50-degree target.
+     - stability at every corner; the crossings read 45.2 to 52.8 degrees on
+       the extracted buffer (make crossings on commit 7ab6e8d).
    * - F5
      - With IREF absent both boost devices conducted (shoot-through).
      - serious
      - A HOLD node pulled up by long PMOS and down by 3 Iu forces both
        comparators and the class-AB gates off without bias.
      - boost_hold_off at every corner (hold_off bench, IREF at 0 A): at most
-       0.12 uA on the schematic. A weak reference of 10 to 100 nA is not
+       5.1 uA extracted (ss_cold). A weak reference of 10 to 100 nA is not
        covered by a row (design notes).
    * - F6
      - The settle benches read the release at the 10 mV crossing, which
@@ -231,11 +233,13 @@ commit dd00b44 or the whole sign-off run that CI makes.
      - The economy offset was -10.74 mV against 12, and a sample's offset
        moved by up to 7.7 mV across the input range.
      - serious
-     - No change was aimed at the offset. On the circuit of this round every
-       offset row reads within about 9.2 mV on the schematic at tt; we have
-       not traced why the economy figure moved.
-     - offset_* with 30 samples; linearity_mismatch with 30 samples, 2.32 mV
-       in one sample on the schematic, in the pending list.
+     - A sensitivity run traced the economy offset at 0.2 V to the bottom
+       mirror (1.78 mV a device of a 3.07 mV sigma). A larger mirror moves the
+       pole on its gate node near the unity-gain frequency. Three attempts
+       (doc/attempts/) found no change that holds the phase margin, so
+       offset_eco_low (-12.09 mV extracted) and linearity_mismatch (2.62 mV)
+       stand in the pending list.
+     - offset_* with 30 samples; linearity_mismatch with 30 samples.
    * - F8
      - About 0.2 V of overshoot at 100 pF at ff_hot.
      - minor
@@ -267,35 +271,46 @@ nothing. Seven findings came back.
        degree is lost per percent of Rc, so 11 % low rsil would leave about
        44 degrees.
      - serious
-     - Already a sign-off case: ff_hot runs with bcs passives, and the 47.6
-       degrees quoted are that corner. Cold ff with bcs passives is the
-       crossing ff_cold_bcs, whose loop runs found no operating point before
-       the loop bench's rshunt.
-     - stability at ff_hot; crossing ff_cold_bcs in the pending list.
+     - Already a sign-off case: ff_hot runs with bcs passives (48.6 degrees
+       extracted). The crossings on the extracted buffer read 47.5 degrees at
+       ff_cold_bcs, 46.2 at ff_cold_wcs and 45.2 at ss_hot_bcs, the thinnest,
+       where bcs passives meet slow devices.
+     - stability at ff_hot; the crossings page (make crossings on commit
+       7ab6e8d).
    * - V2
      - The class-AB control NMOS and its floating-source copy may leave
        saturation at ss, 3.0 V, -20 C, which would raise the class-AB NMOS
        idle current and could explain the lost operating points at ss_cold.
      - serious
-     - Not checked yet. The check is the control devices' vds - vdsat and the
-       class-AB idle current at ss_cold at three input levels.
-     - Open; listed in the closing note of this round.
+     - Checked on the schematic at ss, 3.0 V, -20 C at 0.15 V, 1.5 V and
+       2.85 V. In fast mode the control NMOS XMA2 and its copy XMF2 sit 0.09 to
+       0.11 V below vdsat, in economy mode 0.14 V above. The copy sits at the
+       same point as the control device, so the idle current of the output pair
+       does not rise: it is 2.14 to 2.35 uA (fast) and 1.16 to 1.32 uA
+       (economy), below the 3.1 uA at tt. No change was made.
+     - Every row at ss_cold; the probe deck's figures are in this row.
    * - V3
      - Quiescent current under mismatch: the economy nominal leaves 0.3 uA to
        the limit against a sample spread of +0.87 uA; the hold-off pull-up
        costs 0.39 uA.
      - serious
-     - Not fixed yet.
-     - iq_mismatch_fast, iq_mismatch_eco (pending).
+     - Fixed. The class-AB bias copies and the NMOS replica were made longer
+       and larger, the cascode bias stacks halved and the pull-up narrowed
+       (0.23 uA). The 30 samples read at most 14.41 and 6.63 uA extracted.
+     - iq_mismatch_fast, iq_mismatch_eco (design notes, "Idle current under
+       mismatch").
    * - V4
      - A weak or slowly ramping reference: HOLD releases at 0.07 to 0.23 uA of
        Iu, so in economy mode at ff, 3.6 V, -20 C the buffer stays held off up
        to about 59 % of nominal IREF, with HOLD passing slowly through
        mid-rail.
      - minor
-     - Not fixed; no row covers IREF tolerance. An IREF sweep at the fast cold
-       and slow hot corners is the test.
-     - Open.
+     - With the narrower pull-up, a DC sweep of IREF on the schematic at VDD/2
+       finds HOLD falling through mid-rail at 0.10 uA (fast) and 0.26 uA
+       (economy) at ff, 3.6 V, -20 C, and at 41 to 152 nA at ss and ff at
+       85 C and ss at -20 C. The buffer therefore works from about a quarter of
+       nominal IREF. No row covers IREF tolerance.
+     - A recorded run; no row.
    * - V5
      - A DAC step that arrives during a refractory hold (0.27 to 0.43 us) finds
        the needed boost held, and can take up to about 2.8 us at ss_hot.
@@ -317,5 +332,7 @@ nothing. Seven findings came back.
      - loop_pm.py takes the margin at the last downward 0 dB crossing only, so
        a loop gain that crosses more than once could hide a lower margin.
      - minor
-     - Not changed yet.
-     - Open.
+     - loop_pm.py now takes the smallest margin over every downward 0 dB
+       crossing, with a test that puts the worse crossing first and last. The
+       stability figures at the four corners did not change.
+     - stability; tests/test_loop_pm.py.

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import klayout.db as db
 
+# The layer numbers are our own copy of the kit's layer map, not the drawing code's,
+# so that a slip there does not pass into the check.
 ACTIV = (1, 0)
 CONT = (6, 0)
 NSD_BLOCK = (7, 21)

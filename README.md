@@ -51,7 +51,7 @@ pb_comp has COL as a port beyond the plan, for the slope lead
 
 ![punbuf layout](doc/punbuf_layout.png)
 
-The buffer is drawn as one cell, punbuf, 144.4 x 88.4 um, by layout/punbuf.py in
+The buffer is drawn as one cell, punbuf, 142.1 x 88.4 um, by layout/punbuf.py in
 KLayout from the kit's PCells (layout/bias.py, input.py, comp.py and out.py draw
 the blocks, layout/top.py places and joins them). pb_comp and pb_input form the
 upper row, pb_out and pb_bias the lower one, sharing the VSS rail. The input
@@ -61,39 +61,52 @@ build/gds/punbuf.gds, and the picture above was made by
 `klayout -zz -r layout/punbuf.py -rd png=doc/punbuf_layout.png`. Every row is
 judged on the extracted netlist of that GDS.
 
+Beside the kit's DRC deck, which signoff runs, `make test` measures two of the
+kit's rules on the GDS with a script of our own, layout/rules.py: every part of
+an N+ area outside a well within 20 um of a contacted substrate tie (LU.b), and
+the space beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f,
+M2.e to M5.f, TM2.bR). On the current layout the farthest N+ point is 10.9 um
+from a tie, and the closest wide-line space is 0.60 um on Metal5 beside the MIM
+plates, exactly at the M5.f limit.
+
 ## Results
 
 Every figure below is from the extracted netlist of the drawn buffer, from the
-whole `signoff run signoff/punbuf.toml` that .ci/run makes, on a clean clone of
-commit dd00b44. A range is the spread over the bench's DUTs, steps or input
-levels at that corner. The offset and mismatch rows are 30 samples at tt.
+whole `signoff run signoff/punbuf.toml` on commit 36ca599. A range is the spread
+over the bench's DUTs, steps or input levels at that corner. The offset and
+mismatch rows are 30 samples at tt.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function (error at window end) | 5 mV | 0.07 mV | 0.06 mV | 0.22 mV | 0.33 mV | met |
-| settle_fast_rise | 2.5 us | 1.54 us | 1.81 us | 2.38 us | 1.17 us | met |
-| settle_fast_fall | 2.5 us | 1.31 us | 1.34 us | 1.40 us | 1.66 us | met |
-| settle_eco_rise | 6.0 us | 3.29 us | 3.32 us | 3.97 us | 2.43 us | met |
-| settle_eco_fall | 6.0 us | 2.67 us | 2.30 us | 4.52 us | 3.24 us | met |
-| settle_fast stretch | 1.5 us | 1.54 us | 1.81 us | 2.38 us | 1.66 us | missed |
-| iq_fast (tt only) | 16 uA | 14.69 to 14.93 uA | | | | met |
-| iq_eco (tt only) | 7 uA | 6.33 to 6.50 uA | | | | met |
-| iq_eco stretch | 4 uA | 6.33 to 6.50 uA | | | | missed |
-| linearity | 2 mV | 0.015 mV | 0.21 mV | 0.024 mV | 0.055 mV | met |
-| offset_fast low, mid, high (mean and 3 sigma) | 12 mV | 7.4, 3.9, 6.2 mV | | | | met |
-| offset_eco low, mid, high (mean and 3 sigma) | 12 mV | 13.5, 6.9, 10.9 mV | | | | low missed, pending |
-| stability (phase margin) | 45 deg | 51.1 deg | 48.7 deg | 54.0 deg | 47.6 deg | met |
-| startup | 20 us | 2.37 us | 2.56 us | 3.61 us | 2.20 us | met |
-| settle_steps_fast (our own) | 2.5 us | 1.33 us | 1.37 us | 2.20 us | 1.26 us | met |
-| settle_steps_eco (our own) | 6.0 us | 2.58 us | 3.05 us | 4.26 us | 3.30 us | met |
-| mode_change_settle (our own) | 100 % | 54 % | 66 % | 97 % | 71 % | met |
-| mode_change_glitch (our own) | 50 mV | 0.18 mV | 0.13 mV | 0.19 mV | 0.25 mV | met |
-| boost_hold_off (our own) | 16 uA | 1.27 uA | 5.11 uA | 0.004 uA | 0.025 uA | met |
-| iq_mismatch_fast (our own, every sample) | 16 uA | 16.16 uA | | | | missed, pending |
-| iq_mismatch_eco (our own, every sample) | 7 uA | 7.20 uA | | | | missed, pending |
-| linearity_mismatch (our own, every sample) | 2 mV | 2.83 mV | | | | missed, pending |
+| function (error at window end) | 5 mV | 0.07 mV | 0.06 mV | 0.18 mV | 0.27 mV | met |
+| settle_fast_rise | 2.5 us | 1.67 us | 1.86 us | 2.08 us | 1.19 us | met |
+| settle_fast_fall | 2.5 us | 1.36 us | 1.49 us | 1.32 us | 1.63 us | met |
+| settle_eco_rise | 6.0 us | 3.23 us | 3.14 us | 3.43 us | 2.48 us | met |
+| settle_eco_fall | 6.0 us | 2.73 us | 2.38 us | 4.57 us | 3.35 us | met |
+| settle_fast stretch | 1.5 us | 1.67 us | 1.86 us | 2.08 us | 1.63 us | missed |
+| iq_fast (tt only) | 16 uA | 13.72 to 13.96 uA | | | | met |
+| iq_eco (tt only) | 7 uA | 5.77 to 6.10 uA | | | | met |
+| iq_eco stretch | 4 uA | 5.77 to 6.10 uA | | | | missed |
+| linearity | 2 mV | 0.016 mV | 0.29 mV | 0.030 mV | 0.053 mV | met |
+| offset_fast low, mid, high (mean and 3 sigma) | 12 mV | 9.8, 4.9, 7.8 mV | | | | met |
+| offset_eco low, mid, high (mean and 3 sigma) | 12 mV | 12.1, 5.7, 9.1 mV | | | | low missed, pending |
+| stability (phase margin) | 45 deg | 51.2 deg | 48.3 deg | 53.4 deg | 48.6 deg | met |
+| startup | 20 us | 2.10 us | 3.06 us | 3.39 us | 2.00 us | met |
+| settle_steps_fast (our own) | 2.5 us | 1.42 us | 1.53 us | 1.94 us | 1.24 us | met |
+| settle_steps_eco (our own) | 6.0 us | 2.69 us | 2.78 us | 4.31 us | 2.61 us | met |
+| mode_change_settle (our own) | 100 % | 64 % | 66 % | 94 % | 67 % | met |
+| mode_change_glitch (our own) | 50 mV | 0.18 mV | 0.13 mV | 0.21 mV | 0.25 mV | met |
+| boost_hold_off (our own) | 16 uA | 0.16 uA | 5.07 uA | 0.003 uA | 0.025 uA | met |
+| iq_mismatch_fast (our own, every sample) | 16 uA | 14.41 uA | | | | met |
+| iq_mismatch_eco (our own, every sample) | 7 uA | 6.63 uA | | | | met |
+| linearity_mismatch (our own, every sample) | 2 mV | 2.62 mV | | | | missed, pending |
 | model_agreement | 10 % | | | | | not built, pending |
 | fault comparator_threshold | caught by iq_fast | | | | | caught |
+
+offset_eco_low and linearity_mismatch each have three recorded attempts in
+doc/attempts/. The bottom mirror sets most of both, and a larger one costs more
+phase margin than the buffer has (doc/design_notes.rst, "Economy offset on the
+extracted buffer").
 
 The drawn configuration (signoff/punbuf_drawn.toml) adds DRC, LVS and
 extraction of the punbuf cell, the function_drawn row at tt, ss_hot and ff_hot,
@@ -105,13 +118,17 @@ prints it.
 
 ```
 make          # draws the layout, then the function bench at tt through signoff sim
-make test     # pytest, the layout, both signoff runs, then the pending list
+make test     # pytest, the layout and its rule script, both signoff runs, then the pending list
 ```
 
-CI runs `bash .ci/run`, which installs make, patch, pytest and matplotlib and
-then calls `make test`. `make -j3 crossings` runs nine benches at the six
+CI runs `bash .ci/run`, which installs make, patch, pytest, matplotlib and numpy
+and then calls `make test`. `make -j6 crossings` runs nine benches at the six
 crossing corners of crossings/punbuf.toml outside CI and writes
-doc/crossings.rst (about 20 minutes on 3 cores).
+doc/crossings.rst. On the extracted buffer it took about an hour on 8 cores,
+most of it the idle bench's 30 mismatch samples at each corner. Every row is met
+at every crossing except the quiescent current at ff, 3.6 V, -20 C (up to
+16.30 uA fast and 7.32 uA economy against limits stated at tt), and the thinnest
+phase margin is 45.2 degrees (ss, 3.0 V, 85 C, bcs passives).
 
 | configuration | kind | what it holds |
 |---|---|---|
@@ -128,7 +145,8 @@ doc/crossings.rst (about 20 minutes on 3 cores).
 | Magic, netgen | LVS and extraction, through signoff |
 | IHP SG13G2 open PDK | sg13_hv devices, rsil and cap_cmim and their PCells, under PDK_ROOT |
 | python3 with numpy | the post scripts of dc_lin and loop, the crossings report |
-| pytest | tests of the post scripts and the crossings report |
+| python3 with the klayout module | layout/rules.py |
+| pytest | tests of the post scripts, the crossings report and the rule script |
 | make, patch | the two commands; patch applies the planted faults |
 
 ## Documents
@@ -138,3 +156,4 @@ doc/crossings.rst (about 20 minutes on 3 cores).
 | doc/design_review.rst | each review finding, its fix and the row or run that covers it |
 | doc/design_notes.rst | each design failure met so far, its cause and fix |
 | doc/crossings.rst | every figure of the crossings run, made by crossings/report.py |
+| doc/attempts/ | the recorded attempts at rows still missed |
