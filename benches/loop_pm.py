@@ -2,7 +2,8 @@
 
 The loop deck writes, for each DUT, the loop gain T = -V(OUT)/V(INN) as three columns:
 frequency in Hz, real part, imaginary part. The margin is the smallest of those at every
-downward 0 dB crossing, so a loop gain that comes back above 0 dB cannot hide a worse one. The phase is unwrapped along the sweep from its lowest frequency, whose
+downward 0 dB crossing, so a loop gain that comes back above 0 dB cannot hide a worse one.
+The phase is unwrapped along the sweep from its lowest frequency, whose
 phase is taken in (-270, 90] degrees, so a loop whose phase runs past -180 before the
 crossing gets a negative margin and is never folded back into a positive one.
 

@@ -260,36 +260,39 @@ On the circuit of commit 10ed7ba the idle bench at tt read 14.96 to 15.36 uA
 samples 10 of 150 fast values and 18 of 150 economy values exceeded 16 and
 7 uA (worst 17.05 and 7.57 uA on the schematic, 16.16 and 7.20 uA extracted).
 
-We found the cause with a sensitivity run on the schematic: a 1 mV source in
-series with each gate in turn, the supply current read at the operating point,
-and each device's share scaled by its threshold sigma from the kit's mismatch
-model (7 mV um for NMOS, 4.5 mV um for PMOS). The spread was 0.54 uA (fast) and
-0.30 uA (economy) for one sigma. Most of it came from the class-AB bias copies,
-XMS3 at 1/0.6 um alone giving 0.32 uA, and from the NMOS replica XMRN
-(1/0.6 um, 0.20 uA), whose drain sits near VDD, so it also drew 1.5 uA at rest
-instead of a third of the class-AB current. At 0.15 V in economy mode the
-replica gave half of the whole spread.
+We found the cause with a sensitivity run on the schematic (a probe deck kept
+outside the project): a 1 mV source in series with each gate in turn, the supply
+current read at the operating point, and each device's share scaled by its
+threshold sigma from the kit's mismatch model (7 mV um for NMOS, 4.5 mV um for
+PMOS). The spread was 0.54 uA (fast) and 0.30 uA (economy) for one sigma. Most
+of it came from the class-AB bias copies, XMS3 at 1/0.6 um alone giving 0.32 uA,
+and from the NMOS replica XMRN (1/0.6 um, 0.20 uA), whose drain sits near VDD,
+so it also drew 1.5 uA at rest instead of a third of the class-AB current. At
+0.15 V in economy mode the replica gave half of the whole spread.
 
 The fix has three parts:
 
-- The class-AB bias copies and control halves (XMS2, XMS3, XMS5, XMS6) are drawn
-  at twice the length and four times the area. The widths were set so that the
-  output pair still idles at 3.1 uA at tt.
-- The NMOS replica is 2/1.2 um. It draws a third less at rest, so its threshold
-  went from 5 to 4 Iu to keep the trip point (about 11 Iu of class-AB current).
+- The class-AB bias copies (XMS3, XMS6) are drawn at twice the length and about
+  6.5 times their old area, with widths set so that the output pair still idles
+  at 3.1 uA at tt. The control halves (XMS2, XMS5) are drawn at twice the width
+  and length.
+- The NMOS replica is 2/1.2 um. It draws about a quarter less at rest (1.08
+  against 1.50 uA at tt, fast mode), so its threshold went from 5 to 4 Iu to
+  keep the trip point (about 11 Iu of class-AB current).
 - The NC and PC cascode bias stacks run at Iu/4 instead of Iu/2, with widths
   chosen to hold NC and PC within 10 mV of their old levels, and the hold-off
   pull-up is 0.15 um wide (0.23 uA instead of 0.38 uA).
 
-The sensitivity sum fell to 0.35 uA (fast) and 0.19 uA (economy). At ss_hot the
-idle current of the output pair moved from 2.28 to 2.03 uA (fast), and the
-replica's share of the class-AB current now changes more over corners
-(0.35 at tt, 0.48 at ss_hot), which makes the pull-down boost fire a little
-longer at ss_hot. The whole sign-off run on the extracted buffer
-(``signoff run signoff/punbuf.toml`` on commit 36ca599) reads iq_fast 13.72 to
-13.96 uA and iq_eco 5.77 to 6.10 uA at tt, and the 30 samples at most 14.41 and
-6.63 uA. The slowest fast step moved from 2.38 to 2.08 us (rise, ss_hot), and
-the worst phase margin from 47.6 to 48.3 degrees (ss_cold, 100 pF, fast mode).
+The sensitivity sum fell to 0.28 uA (fast) and 0.14 uA (economy) at VDD/2, and
+to 0.27 and 0.15 uA at 0.15 V. At ss_hot the idle current of the output pair
+moved from 2.28 to 2.03 uA (fast), and the replica's share of the class-AB
+current now changes more over corners (0.35 at tt, 0.48 at ss_hot), which makes
+the pull-down boost fire a little longer at ss_hot. The whole sign-off run on
+the extracted buffer (``signoff run signoff/punbuf.toml`` on commit 36ca599)
+reads iq_fast 13.72 to 13.96 uA and iq_eco 5.77 to 6.10 uA at tt, and the 30
+samples at most 14.41 and 6.63 uA. The slowest fast step moved from 2.38 to 2.08
+us (rise, ss_hot), and the worst phase margin from 47.6 to 48.3 degrees
+(ss_cold, 100 pF, fast mode).
 
 Wiring on the high-impedance nodes
 ----------------------------------

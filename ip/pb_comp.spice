@@ -34,8 +34,8 @@ XMSP2 CP SP VSS VSS sg13_hv_nmos w=12u l=0.45u
 
 * pull-down comparator
 * One finger of the class-AB NMOS drawn at twice its width and length, against 4 Iu. The larger
-* replica halves its mismatch, and at its lower drain-induced gain it draws a third less idle
-* current. At a 3 Iu threshold the old replica came close enough to it at ss_cold that the
+* replica halves its mismatch, and with less drain-induced barrier lowering it draws about a quarter
+* less idle current. At a 3 Iu threshold the old replica came close enough to it at ss_cold that the
 * operating point was not found.
 XMRN CN GAN VSS VSS sg13_hv_nmos w=2u l=1.2u
 XMTN1 CN PB VDD VDD sg13_hv_pmos w=2u l=4u

@@ -50,9 +50,10 @@ XMA3 GAP PC GAPC VSS sg13_hv_nmos w=2u l=1u
 
 * class-AB bias, Iu/2 a stack
 * Each stack copies one output device in series with half a control device, so the output pair
-* idles near 3 Iu while the control devices carry Iu/2. The copies are drawn at twice the length
-* and four times the area of a third of the output device, and the widths set the idle current at
-* tt. At 0.6 um they set most of the idle current's spread over mismatch.
+* idles near 3 Iu while the control devices carry Iu/2. The copies are drawn at twice the output
+* device's length, with widths that set the idle current at tt, and the control halves at twice the
+* width and length. At the output device's own 0.6 um length the copies set most of the idle
+* current's spread over mismatch.
 XMS1 ABN PB ABNS VDD sg13_hv_pmos w=2u l=4u
 XMS7 ABNS PB VDD VDD sg13_hv_pmos w=2u l=4u
 XMS2 ABN ABN ANS VSS sg13_hv_nmos w=2u l=2u

@@ -207,7 +207,8 @@ def draw_comp(cell, origin=(0.0, 0.0)):
         x = m[name].activ.right + TAB_GAP
     sinks_right = x - TAB_GAP
     x = upright(nmos_singles[:-1], sinks_right + LANE_GAP, sink_y, 90)
-    # The replica stands apart, so its lanes pass between those of the PMOS rows above.
+    # The replica stands apart, so its lanes pass between those of the PMOS rows above, also
+    # with the wider pull-up replica of the comparator_threshold fault. The shift was found by trial.
     upright(nmos_singles[-1:], x + REPLICA_SHIFT, sink_y, 90)
     sink_top = max(m[row[0]].activ.top for row in sinks)
     lower = {net: sink_top + 0.7 + PITCH * i for i, net in enumerate(LOWER)}
