@@ -12,11 +12,14 @@ Rdac dac inp 10k
 Xdut vdd vss iref mode inp out out col punbuf
 Cload col 0 1n
 
-.save v(col) i(Vdd) i(Vss)
+.save v(col) v(dac) i(Vdd) i(Vss)
 .tran 2n {3*window} 0 5n
 
 .control
 run
+
+* datasheet waveform
+wrdata settle_wave.txt v(col) v(dac)
 
 * Supply sources report current flowing into their plus node, so VDD's drawn current is -i(Vdd)
 * and VSS's sunk current is +i(Vss).

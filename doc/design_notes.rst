@@ -392,3 +392,33 @@ loop bench avoids it with its shunt. The transient benches hold the DAC for a
 whole window before the first step, and their figures agree with the schematic's,
 but their starting state is the fallback's. We have not traced which corner and
 node start it.
+
+Real-number model against the transistors
+-----------------------------------------
+
+The first model slewed each full swing at the full drive of the DC sweep (about
+9 mA at tt) and arrived 0.17 us early. On the transistors the slope lead takes
+that down to about 5 mA, but only after the column has moved 0.5 to 0.85 V: its
+node must first charge through the MIM capacitor to a diode drop. The model's
+lead now acts once the column has swung by V_ON past the knee, measured on a
+2.3 V step at 1 nF, and the slews agree to a few tens of nanoseconds.
+
+After the first overshoot the transistors wait out the refractory hold, and one
+boost burst, sometimes two, brings the column back. The figures here are from
+the model bench (``signoff sim signoff/punbuf.toml model`` at each corner) on the
+extracted buffer of commit 1f5c4d0, whose last two windows are the transistors'
+full swings. Where that burst ends sets
+the settling time, since a residual of 8 mV costs another 0.8 us of Rc CL tail
+and one under 3 mV costs nothing. The bursts do not end alike. The pull-down
+burst after a rise stops near its DC threshold (7.7 to 10.3 mV short of the
+target at tt, ss_hot and ss_cold, 2.4 mV at ff_hot),
+while the pull-up burst after a fall runs well past it (15 to 21 mV the other
+way at tt, ss_cold and ff_hot). The small-step loop response is the same on both
+sides (29 ns at tt), so the asymmetry is a large-signal one of the comparators
+and their hold nodes. The model takes the lag of OUT - COL in the first burst
+after a hold from a notch in the input soon after a release, one notch a side,
+but the rises stay 0.2 to 21 % and the falls 17 to 52 % off.
+Four recorded attempts are in doc/attempts/, and model_agreement stands in
+signoff/pending. The model's settling times are given beside the transistors'
+in the datasheet, so that a panel simulation can be read with that error in
+mind.

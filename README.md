@@ -72,7 +72,10 @@ plates, exactly at the M5.f limit.
 ## Results
 
 Every figure below is from the extracted netlist of the drawn buffer, from the
-whole `signoff run signoff/punbuf.toml` on commit 36ca599. A range is the spread
+whole `signoff run signoff/punbuf.toml` on the work tree of the commit that
+added the model (the circuit and layout are those of commit 36ca599, and every
+transistor figure is unchanged from that commit's run). doc/datasheet.rst has
+the same figures as a generated table. A range is the spread
 over the bench's DUTs, steps or input levels at that corner. The offset and
 mismatch rows are 30 samples at tt.
 
@@ -100,8 +103,17 @@ mismatch rows are 30 samples at tt.
 | iq_mismatch_fast (our own, every sample) | 16 uA | 14.41 uA | | | | met |
 | iq_mismatch_eco (our own, every sample) | 7 uA | 6.63 uA | | | | met |
 | linearity_mismatch (our own, every sample) | 2 mV | 2.62 mV | | | | missed, pending |
-| model_agreement | 10 % | | | | | not built, pending |
+| model_agreement (rise, fall) | 10 % | 21.2, 20.6 % | 15.5, 40.8 % | 16.4, 52.3 % | 0.2, 16.9 % | missed, pending |
+| model_settle_fast (our own, model's worst) | 2.5 us | 1.31 us | 1.57 us | 2.00 us | 1.35 us | met |
+| params_drift (our own) | 5 % | 0.000 % | | | | met |
 | fault comparator_threshold | caught by iq_fast | | | | | caught |
+| fault boost_width | caught by settle_fast_rise | | | 3.00 us | | caught in our runs |
+| fault boost_width_model | caught by model_settle_fast | | | 2.52 us | | caught in our runs |
+
+The two boost_width entries apply the same patch, which narrows the pull-up
+boost to a quarter. The figures beside them are from `signoff sim` runs of
+settle_fast and of the model bench on a patched copy at ss_hot; CI's run
+repeats them as faults.
 
 offset_eco_low and linearity_mismatch each have three recorded attempts in
 doc/attempts/. The bottom mirror sets most of both, and a larger one costs more
@@ -114,15 +126,51 @@ and the centroid_swap fault, which LVS must catch. signoff/pending lists every
 unmet row and every part not built yet, each with its reason; `make test`
 prints it.
 
+## Model
+
+model/punbuf.sv is a real-number SystemVerilog model of the buffer for
+panel-level simulation (ports vin, the DAC voltage; mode, 1 = fast; vcol, the
+column; iq, the supply current; the load CLOAD as a parameter, 100 pF to 1 nF).
+It steps the column as a capacitor fed by the class-AB pair through Rc and by
+the boost pair, with the full drive of each boost against column voltage, the
+slope lead, the release after OUT passes INP, the refractory hold, the
+proportional range of each comparator, linear settling at Rc CL, the offset and
+the idle current of each mode. Its parameters come from transistor runs of the
+extracted buffer at one corner: DC sweeps of column current against column
+voltage and against error, and small, grey-level, large and notched steps
+(model/char_dc.sp, model/char_tran.sp). model/characterise.py runs them, writes
+the corner's parameter file, and compares the model with the transistors on the
+full-swing fast-mode rise and fall into 1 nF. It is the command of the model
+bench, so `signoff run` does this at every corner. model/params_tt.svh is its
+typical-corner output, committed and made by `make params`.
+
+The model does not yet agree with the transistors to the specification's 10 %.
+Its full-swing settling times are 0.2 to 21 % off on the rises and 17 to 52 %
+on the falls, because the burst that brings the column back after the first
+overshoot ends in a different place on the transistors, most of all the
+pull-up burst after a fall (doc/design_notes.rst, "Real-number model against
+the transistors"). model_agreement stands in signoff/pending with four
+recorded attempts.
+
+The buffer holds no logic, so there is no logic flow, no logic bench and no
+logic fault; the model's own bench is model/tb_punbuf.sv in Icarus.
+
 ## Set-up
 
 ```
 make          # draws the layout, then the function bench at tt through signoff sim
-make test     # pytest, the layout and its rule script, both signoff runs, then the pending list
+make test     # pytest, the model's Icarus bench, the layout and its rule script, both signoff runs, then the pending list
 ```
 
-CI runs `bash .ci/run`, which installs make, patch, pytest, matplotlib and numpy
-and then calls `make test`. `make -j6 crossings` runs nine benches at the six
+Beyond those two, `make model-test` runs the model's self-checking Icarus
+bench alone, `make params` makes model/params_tt.svh anew, `make panel` runs the
+panel example (480 columns of the model for 64 lines in each mode), and `make
+datasheet` makes the datasheet's plots (doc/datasheet.rst).
+
+CI runs `bash .ci/run`, which installs make, patch, pytest, matplotlib and numpy,
+stops if ngspice, KLayout, signoff or Icarus Verilog is missing (they come with
+the machine image, and the model needs Icarus 13 rather than an older packaged
+one), and then calls `make test`. `make -j6 crossings` runs nine benches at the six
 crossing corners of crossings/punbuf.toml outside CI and writes
 doc/crossings.rst. On the extracted buffer it took about an hour on 8 cores,
 most of it the idle bench's 30 mismatch samples at each corner. Every row is met
@@ -132,7 +180,7 @@ phase margin is 45.2 degrees (ss, 3.0 V, 85 C, bcs passives).
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/punbuf.toml | models | every locked row, the rows of our own, the comparator_threshold fault; punbuf judged on its extracted layout |
+| signoff/punbuf.toml | models | every locked row, the rows of our own, the model bench, the comparator_threshold and boost_width faults; punbuf judged on its extracted layout |
 | signoff/punbuf_drawn.toml | analog | DRC, LVS and extraction of the drawn punbuf, the function_drawn row and the centroid_swap fault |
 
 ## Tools
@@ -144,7 +192,9 @@ phase margin is 45.2 degrees (ss, 3.0 V, 85 C, bcs passives).
 | KLayout | the layout script (klayout -zz) and, through signoff, DRC |
 | Magic, netgen | LVS and extraction, through signoff |
 | IHP SG13G2 open PDK | sg13_hv devices, rsil and cap_cmim and their PCells, under PDK_ROOT |
-| python3 with numpy | the post scripts of dc_lin and loop, the crossings report |
+| python3 with numpy | the post scripts of dc_lin and loop, the crossings report, the model's characterisation |
+| Icarus Verilog (iverilog -g2012) | the model, its bench, its characterisation runs and the panel example |
+| matplotlib | the datasheet's plots (doc/plots.py) |
 | python3 with the klayout module | layout/rules.py |
 | pytest | tests of the post scripts, the crossings report and the rule script |
 | make, patch | the two commands; patch applies the planted faults |
@@ -153,6 +203,7 @@ phase margin is 45.2 degrees (ss, 3.0 V, 85 C, bcs passives).
 
 | file | contents |
 |---|---|
+| doc/datasheet.rst | the datasheet: pins, operating range, every row per corner, the main curves |
 | doc/design_review.rst | each review finding, its fix and the row or run that covers it |
 | doc/design_notes.rst | each design failure met so far, its cause and fix |
 | doc/crossings.rst | every figure of the crossings run, made by crossings/report.py |
