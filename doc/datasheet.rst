@@ -53,12 +53,14 @@ Figures
 -------
 
 Every figure in the table is from the extracted netlist of the drawn buffer,
-from the whole ``signoff run signoff/punbuf.toml`` on the commit that added
-this datasheet, and is the worst over the bench's columns, steps, loads and
+from the whole ``signoff run signoff/punbuf.toml`` on the work tree of commit
+ec23c6e, and is the worst over the bench's columns, steps, loads and
 samples at that corner. The offset and mismatch rows are 30 samples at tt, and
 the offset rows give the mean plus and minus 3 sigma. The table is generated
 by ``python3 doc/plots.py --table-only --values
-build/signoff/punbuf/spec/values.csv``.
+build/signoff/punbuf/spec/values.csv``. The shunt added to the model's DC deck
+after that run moved the model's figures at tt by under 0.01 percentage points
+(model bench at tt, ``signoff sim``).
 
 .. include:: datasheet_table.rst
 

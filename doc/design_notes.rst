@@ -422,3 +422,15 @@ Four recorded attempts are in doc/attempts/, and model_agreement stands in
 signoff/pending. The model's settling times are given beside the transistors'
 in the datasheet, so that a panel simulation can be read with that error in
 mind.
+
+Model characterisation lost under the boost fault
+-------------------------------------------------
+
+In CI's run of the boost_width_model fault, the DC deck of the characterisation
+lost its operating point at ss_cold partway down the economy pull-down sweep
+(column at 2.15 V, "timestep too small" in the transient fallback), so the
+command stopped and model_settle_fast had no figure there. signoff counts a row
+with a missing figure as an error, not as a caught fault, so the fault was
+reported as not caught although ss_hot read 2.52 us. model/char_dc.sp now has
+``.option rshunt=1e13``, as the hold_off bench has, and the same deck then ran
+through at ss_cold with the fault applied (ngspice on CI's deck of that run).

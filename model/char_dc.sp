@@ -1,4 +1,7 @@
 punbuf model characterisation: full drive against column voltage, and column current against error
+* With a boost fault the sweep's operating point can be lost at ss_cold partway down a
+* sweep; a shunt of 1e13 ohm on every node, well under a nanoampere, gives the solver a path.
+.option rshunt=1e13
 .csparam top={vdd-0.05} supply={vdd} centre={vdd/2} low={vdd/2-0.08} high={vdd/2+0.08}
 
 * COL is held by a source, so that its current is what the buffer drives into the column.

@@ -72,8 +72,8 @@ plates, exactly at the M5.f limit.
 ## Results
 
 Every figure below is from the extracted netlist of the drawn buffer, from the
-whole `signoff run signoff/punbuf.toml` on the work tree of the commit that
-added the model (the circuit and layout are those of commit 36ca599, and every
+whole `signoff run signoff/punbuf.toml` on the work tree of commit ec23c6e,
+which added the model (the circuit and layout are those of commit 36ca599, and every
 transistor figure is unchanged from that commit's run). doc/datasheet.rst has
 the same figures as a generated table. A range is the spread
 over the bench's DUTs, steps or input levels at that corner. The offset and
