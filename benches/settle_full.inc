@@ -10,9 +10,10 @@ Rmode mode_src mode 10k
 Vdac dac 0 PWL(0 {low} {window} {low} {window+edge} {high} {2*window} {high} {2*window+edge} {low})
 Rdac dac inp 10k
 Xdut vdd vss iref mode inp out out col punbuf
-Cload col 0 1n
+Vcol col col_load 0
+Cload col_load 0 1n
 
-.save v(col) v(dac) i(Vdd) i(Vss)
+.save v(col) v(dac) i(Vdd) i(Vss) i(Vcol)
 .tran 2n {3*window} 0 5n
 
 .control
@@ -20,6 +21,11 @@ run
 
 * datasheet waveform
 wrdata settle_wave.txt v(col) v(dac)
+
+* column current for the burst count of the post script
+set wr_singlescale
+wrdata bursts_1n.txt v(dac) i(Vcol)
+unset wr_singlescale
 
 * Supply sources report current flowing into their plus node, so VDD's drawn current is -i(Vdd)
 * and VSS's sunk current is +i(Vss).
@@ -66,10 +72,16 @@ meas tran released_fall when sink=$&threshold fall=last from=$&start to=$&stop
 meas tran column_fall find v(col) at=$&released_fall
 let release_fall = 1e3 * (column_fall - final_fall)
 
+let overshoot = overshoot_rise
+if overshoot_fall > overshoot
+  let overshoot = overshoot_fall
+end
+
 print t_rise
 print t_fall
 print overshoot_rise
 print overshoot_fall
+print overshoot
 print release_rise
 print release_fall
 .endc

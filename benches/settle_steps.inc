@@ -14,7 +14,8 @@ Vdac_1n dac_1n 0 PWL(0 {top} {window} {top} {window+edge} {mid}
 + {6*window} {below} {6*window+edge} {above} {7*window} {above} {7*window+edge} {below})
 Rdac_1n dac_1n inp_1n 10k
 X1n vdd_1n 0 iref_1n mode_1n inp_1n out_1n out_1n col_1n punbuf
-Cload_1n col_1n 0 1n
+Vcol_1n col_1n load_1n 0
+Cload_1n load_1n 0 1n
 
 * 100 pF column
 Vdd_100p vdd_100p 0 {vdd}
@@ -28,13 +29,20 @@ Vdac_100p dac_100p 0 PWL(0 {top} {window} {top} {window+edge} {mid}
 + {6*window} {below} {6*window+edge} {above} {7*window} {above} {7*window+edge} {below})
 Rdac_100p dac_100p inp_100p 10k
 X100p vdd_100p 0 iref_100p mode_100p inp_100p out_100p out_100p col_100p punbuf
-Cload_100p col_100p 0 100p
+Vcol_100p col_100p load_100p 0
+Cload_100p load_100p 0 100p
 
-.save v(col_1n) v(dac_1n) v(col_100p) v(dac_100p)
+.save v(col_1n) v(dac_1n) v(col_100p) v(dac_100p) i(Vcol_1n) i(Vcol_100p)
 .tran 2n {8*window} 0 5n
 
 .control
 run
+
+* column currents for the burst count of the post script
+set wr_singlescale
+wrdata bursts_1n.txt v(dac_1n) i(Vcol_1n)
+wrdata bursts_100p.txt v(dac_100p) i(Vcol_100p)
+unset wr_singlescale
 
 * The first level is held for one window as the starting point, then seven steps follow.
 * The window-end value is read at the last time point inside the window, so that a column
