@@ -117,6 +117,8 @@ def draw_out(cell, origin=(0.0, 0.0)):
         "XMNB": ("nmosHV", 120, 0.45, 12, 4),
         "XMPO": ("pmosHV", 8, 0.6, 8, 1),
         "XMNO": ("nmosHV", 3, 0.6, 3, 1),
+        "XMPF": ("pmosHV", 22, 0.4, 2, 1),
+        "XMNF": ("nmosHV", 8, 0.45, 1, 1),
         "XMGP": ("pmosHV", 40, 0.4, 4, 1),
         "XMGN": ("nmosHV", 20, 0.45, 2, 1),
     }
@@ -149,11 +151,14 @@ def draw_out(cell, origin=(0.0, 0.0)):
     [out_p] = place("XMPO", x, PMOS_Y)
     [out_n] = place("XMNO", x, NMOS_Y)
     x = max(out_p.activ.right, out_n.activ.right) + 1.4
+    [frac_p] = place("XMPF", x, PMOS_Y)
+    [frac_n] = place("XMNF", x, NMOS_Y)
+    x = max(frac_p.activ.right, frac_n.activ.right) + 1.4
     [gate_p] = place("XMGP", x, PMOS_Y)
     # XMGN sits 0.6 um right of XMGP, so that the two right-hand lanes pass each other.
     [gate_n] = place("XMGN", x + 0.6, NMOS_Y)
-    pmos = boost_p + [out_p, gate_p]
-    nmos = boost_n + [out_n, gate_n]
+    pmos = boost_p + [out_p, frac_p, gate_p]
+    nmos = boost_n + [out_n, frac_n, gate_n]
     boost_left = LEFT
     boost_right = boost_p[-1].activ.right
 
@@ -223,6 +228,17 @@ def draw_out(cell, origin=(0.0, 0.0)):
         taps["OUT"].append(x)
     taps["GAP"].append(gate_lane(d, out_p, "left", TRACKS["GAP"]))
     taps["GAN"].append(gate_lane(d, out_n, "left", TRACKS["GAN"]))
+
+    # boost fraction on OUT, drawn as the class-AB pair
+    for device, rail, reach in [(frac_p, VDD_Y, VDD_Y + RAIL - 0.1), (frac_n, VSS_Y, VSS_Y + 0.1)]:
+        x = device.activ.center().x
+        strap(d, device, range(0, len(device.strips), 2), x, 0.29, reach)
+        cuts(d, box(x - 0.145, rail + 0.1, x + 0.145, rail + RAIL - 0.1))
+        x = comb(d, device, range(1, len(device.strips), 2), "right", TRACKS["OUT"])
+        d.via(x, TRACKS["OUT"])
+        taps["OUT"].append(x)
+    taps["GBP"].append(gate_lane(d, frac_p, "left", TRACKS["GBP"]))
+    taps["GBN"].append(gate_lane(d, frac_n, "left", TRACKS["GBN"]))
 
     # transmission gate: COL on the sources, RM on the drains
     for x in straps(gate_p, 4):
