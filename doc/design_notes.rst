@@ -434,3 +434,72 @@ with a missing figure as an error, not as a caught fault, so the fault was
 reported as not caught although ss_hot read 2.52 us. model/char_dc.sp now has
 ``.option rshunt=1e13``, as the hold_off bench has, and the same deck then ran
 through at ss_cold with the fault applied (ngspice on CI's deck of that run).
+
+Correction burst after a full swing into 1 nF
+---------------------------------------------
+
+On the extracted buffer of commit cd1edff a full swing into 1 nF overshot by
+69 and 58 mV at tt (rise and fall) and by 36 to 77 mV at ss_hot and ff_hot.
+The column then drifted back at Rc CL until the refractory hold ended, and the
+opposite boost fired a correction burst, so the 3 mV settling time was set by
+where that second burst ended. Printing OUT, GAP, GBP and the comparator nodes
+over the rise (schematic with each net's extracted wiring capacitance to VSS)
+showed two delays in series. During the slew the class-AB PMOS carries its
+clamp current, and near the top rail it is in triode, so OUT runs only 25 to
+50 mV ahead of the column. The input stage leaves slew only when OUT reaches
+INP, and GAP then needs about 45 ns to come off its clamp. The boost moves the
+column at 3 to 5 mV/ns through both, which is the overshoot.
+
+A copy of each boost device at 1:14.5 of its width (XMPF, XMNF in pb_out) now
+drives OUT instead of COL. Its current runs through Rc, so OUT leads the column
+by Rc times a fourteenth of the boost, about 100 mV at the end of a fast-mode
+slew. The input stage leaves slew that much earlier. Once it holds OUT, the
+class-AB device has to take the fraction back, its replica current falls and
+the boost tapers into the target. On the extracted buffer of commit dca4c0c the
+overshoot into 1 nF is at most 0.002 mV at tt, ss_hot, ff_hot and ss_cold in
+both modes, and settle_fast reads 1.04 and 1.08 us at tt (rise and fall),
+2.17 and 1.57 us at ss_hot, 0.87 and 1.17 us at ff_hot and 1.60 and 1.07 us at
+ss_cold (``signoff sim signoff/punbuf.toml settle_fast --corner C``). The ss_hot
+rise lands 13 mV short, where the taper ends with the class-AB PMOS in triode,
+and its Rc CL tail sets the 2.17 us. At 1:20 the lead was too short at ff_hot
+(13.5 mV overshoot on the schematic) and at 1:30 more so (38 mV). The fraction
+is idle with the boost, so the quiescent current and the phase margin did not
+move (13.96 and 6.10 uA at tt, 51.1, 48.4 and 48.7 degrees at tt, ff_hot and
+ss_cold).
+
+Relaxation after the taper
+--------------------------
+
+With the fraction the boost does not fade out in one piece. After the taper it
+stops and starts again once or twice, 20 to 60 ns apart, always with the same
+sign, before the column is within 3 mV, so the settle benches count two to four
+bursts a step. At mid-rail the input stage swings GAN from its clamp to below
+idle and back with a period of about 45 ns, and each swing takes the boost with
+it. The input stage is slewing in both directions here, since the fraction's
+share of a 5 mA boost moves OUT by some 200 mV, far past the pair's linear
+range. The fraction's ratio sets both the lead and this loop's gain (about 20
+over the ratio on either side), and the two cannot be chosen apart: 1:30 brings
+the loop gain under one but leaves 38 mV of overshoot at ff_hot. A slope lead
+without its knee, a driver at two thirds of its gain, a 50 ns low-pass on the
+fraction's gate and a standing bias in the lead node all left the relaxation
+in place. doc/attempts/bursts_fast-1.rst to -3.rst record them, and the four
+burst rows stand in signoff/pending.
+
+Opposite burst after a small step into 100 pF
+---------------------------------------------
+
+A 100 mV step into 100 pF (below to above mid-rail, settle_steps) still fired
+the opposite boost. The step slews the input stage, the boost fires for about
+30 ns and the column passes its target by some 700 mV. The class-AB pair brings
+it back at its sink current in about 0.25 us. The burst was too short for XMQP
+to pull the hold node below 0.5 V, so the hold ended after about 0.25 us and the
+opposite boost fired on the remaining overshoot. XMQP is now 8 um wide, so it
+empties the hold node within such a burst, and the hold capacitors are 12 um
+square (about 0.2 pF), which lengthens the hold to about 0.55 us in fast mode
+and 1.4 us in economy mode (the hold node's climb to 2.3 V after a full swing at
+tt, from the same probe). On the schematic with the extracted wiring
+capacitance the 100 pF columns of settle_steps_fast then show no opposite burst
+at tt, ss_hot, ff_hot and ss_cold. The longer hold raises mode_change_settle,
+whose switch can land in a hold, to 84 % of its limit at tt and 92 % at ss_cold.
+With XMQP alone at 8 um and the old capacitors ss_hot still hunted, and with
+the larger capacitors alone the short burst left the node even higher.

@@ -58,15 +58,17 @@ XMSN2 CN SN VDD VDD sg13_hv_pmos w=36u l=0.4u
 
 * refractory hold
 * While one boost runs, it pulls the other comparator's hold node low, and Iu recharges
-* it over about 0.35 us (0.9 us in economy mode). The opposite boost stays off meanwhile,
+* it over about 0.55 us (1.4 us in economy mode). The opposite boost stays off meanwhile,
 * so an overshoot at 100 pF is taken back by the class-AB loop instead of starting a hunt.
-XMQP HN CP VSS VSS sg13_hv_nmos w=4u l=0.45u
+* XMQP must empty HN within the 30 ns burst of a small step into 100 pF, whose overshoot
+* takes about 0.25 us to come back; at 4 um it left HN at 0.5 V and the hold too short.
+XMQP HN CP VSS VSS sg13_hv_nmos w=8u l=0.45u
 XMUP HN PB VDD VDD sg13_hv_pmos w=2u l=4u
-XCHN HN VSS cap_cmim w=10u l=10u
+XCHN HN VSS cap_cmim w=12u l=12u
 XMIN CN HN VDD VDD sg13_hv_pmos w=4u l=0.4u
 XMQN HP CN VDD VDD sg13_hv_pmos w=10u l=0.4u
 XMUN HP NB VSS VSS sg13_hv_nmos w=2u l=8u
-XCHP HP VSS cap_cmim w=10u l=10u
+XCHP HP VSS cap_cmim w=12u l=12u
 XMIP CP HP VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * hold-off without bias

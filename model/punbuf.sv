@@ -2,8 +2,9 @@
 // The column is a capacitor CLOAD, fed by the class-AB pair through Rc and by the boost pair
 // directly. Small errors settle at R_LIN CLOAD, with each boost in its proportional range past
 // its threshold. A large error slews the column at the full drive of the DC sweep, less what
-// the slope lead takes back, until a recovery time after OUT passes INP; the opposite boost is
-// then held off for the refractory time, and its first burst after the hold lets go late.
+// the slope lead takes back, until a recovery time after OUT passes INP. OUT leads the column
+// by the clamp current and a fraction of the boost across Rc, so the boost tapers into the
+// target. The opposite boost is then held off for the refractory time.
 
 `timescale 1ns / 1ps
 
@@ -70,6 +71,10 @@ module punbuf #(
 
   // full drive against column voltage, boost against error
   localparam int PB_POINTS = 80;
+
+  // The boost fraction on OUT carries this share of each boost, drawn as 22/320 and 8/120.
+  localparam real FRACTION_UP = 22.0 / 320.0;
+  localparam real FRACTION_DOWN = 8.0 / 120.0;
   localparam int UP_FAST = 0, DOWN_FAST = 1, UP_ECO = 2, DOWN_ECO = 3;
 
   real drive_v [0:3][0:PB_POINTS-1];
@@ -256,9 +261,9 @@ module punbuf #(
       // after the hold the drop lags by the wind-up time instead.
       error = vin + vos - vcol;
       if (drive == 1)
-        error_seen = clamp_up * r_dc;
+        error_seen = (clamp_up + FRACTION_UP * boost_up) * r_dc;
       else if (drive == -1)
-        error_seen = -clamp_down * r_dc;
+        error_seen = -(clamp_down + FRACTION_DOWN * boost_down) * r_dc;
       else if (error_seen > 0.0)
         error_seen = lagged(error_seen, error, wind_up ? t_wind_up : t_loop_up);
       else
@@ -273,12 +278,13 @@ module punbuf #(
         passed = 0;
       end
 
-      // While slewing, OUT sits the clamp's drop across Rc ahead of the column. Once it
-      // passes INP the input stage needs the recovery time to pull its gates off their clamps.
-      if (drive == 1 && !passed && error < clamp_up * r_dc) begin
+      // While slewing, OUT sits ahead of the column by the drop across Rc of the clamp current
+      // and the boost fraction (boost_up and boost_down still hold the last step's burst). Once
+      // it passes INP the input stage needs the recovery time to pull its gates off their clamps.
+      if (drive == 1 && !passed && error < error_seen) begin
         passed = 1;
         passed_at = now;
-      end else if (drive == -1 && !passed && -error < clamp_down * r_dc) begin
+      end else if (drive == -1 && !passed && -error < -error_seen) begin
         passed = 1;
         passed_at = now;
       end
