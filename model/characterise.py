@@ -12,6 +12,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -29,6 +30,14 @@ HOLD_AT = {"fast": 0.4e-6, "eco": 0.8e-6}
 LOADS = {"1n": 1e-9, "100p": 100e-12}
 BAND = 3e-3
 
+# Each column runs alone, up to the end of its last measured window: window 10 for the fast
+# 1 nF column (the full-swing pair), 7 for the economy one and 5 for a 100 pF column.
+LAST_WINDOW = {("fast", "1n"): 10, ("eco", "1n"): 7, ("fast", "100p"): 5, ("eco", "100p"): 5}
+
+# Two decks at a time. The fault reruns this bench at four corners at once, and eight ngspice
+# processes then fill the eight cores of CI.
+WORKERS = 2
+
 # least column slope that marks a boost acting
 FIRE_SLOPE = 0.05e6
 
@@ -39,11 +48,24 @@ class CharacterisationError(Exception):
 
 # ---- simulations
 
-def write_deck(template, header, netlist, path):
-    """The template with the corner's header and the netlist included after its title."""
+def write_deck(template, header, netlist, path, params=None):
+    """The template with the corner's header, the netlist and any parameters after its title."""
     lines = Path(template).read_text().splitlines()
-    body = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
-    Path(path).write_text("\n".join(body) + "\n")
+    body = [lines[0], f".include {header}", f".include {netlist}"]
+    if params:
+        body.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
+    Path(path).write_text("\n".join(body + lines[1:]) + "\n")
+
+
+def tran_folder(folder, mode, load):
+    return Path(folder) / f"tran_{mode}_{load}"
+
+
+def tran_params(mode, load):
+    window = WINDOW[mode]
+    return {"window": f"{window:g}", "hold": f"{HOLD_AT[mode]:g}",
+            "fast": 1 if mode == "fast" else 0, "steps": 1 if load == "1n" else 0,
+            "cload": f"{LOADS[load]:g}", "stop": f"{LAST_WINDOW[mode, load] * window:g}"}
 
 
 def run_ngspice(deck, folder, outputs):
@@ -133,7 +155,7 @@ def interpolate(points, x, column):
 # ---- parameters from the transient runs
 
 def load_run(folder, mode, load):
-    time, inp, col, out, supply = read_table(Path(folder) / f"tran_{mode}_{load}.txt", 4)
+    time, inp, col, out, supply = read_table(tran_folder(folder, mode, load) / "tran.txt", 4)
     return {"t": time, "inp": inp, "col": col, "out": out, "idd": [-i for i in supply]}
 
 
@@ -198,10 +220,11 @@ def transient_parameters(folder, mode, drive, boost, resistance):
         sign = 1.0 if direction == "up" else -1.0
         start = begin + EDGE / 2
         times, currents = column_current(run, cload, start, start + window / 5)
+        outs = measure.values_at(run["t"], run["out"], times)
+        cols = measure.values_at(run["t"], run["col"], times)
         actual, demand = [], []
-        for when, current in zip(times, currents):
-            across = sign * (measure.value_at(run["t"], run["out"], when)
-                             - measure.value_at(run["t"], run["col"], when))
+        for current, out, col in zip(currents, outs, cols):
+            across = sign * (out - col)
             actual.append(sign * current - across / resistance)
             demand.append(interpolate(boost[direction], max(across, 0.0), 1))
         level = 0.5 * max(actual)
@@ -274,8 +297,9 @@ def transient_parameters(folder, mode, drive, boost, resistance):
         notch = begin + HOLD_AT[mode] + EDGE / 2
         times, currents = column_current(run, cload, max(released, notch),
                                          begin + window / 2 - EDGE)
-        errors = [measure.value_at(run["t"], run["inp"], when) + params["vos"]
-                  - measure.value_at(run["t"], run["col"], when) for when in times]
+        inps = measure.values_at(run["t"], run["inp"], times)
+        cols = measure.values_at(run["t"], run["col"], times)
+        errors = [inp + params["vos"] - col for inp, col in zip(inps, cols)]
         fired = None
         for k, (when, current) in enumerate(zip(times, currents)):
             # a boost moves the column well faster than the class-AB pair does at that error
@@ -465,16 +489,31 @@ def model_settling(params, folder, vdd):
 
 # ---- main
 
+def simulate(folder, header, netlist):
+    """The DC deck and one transient deck a column, WORKERS at a time, longest first."""
+    jobs = []
+    for mode, load in sorted(LAST_WINDOW, key=lambda run: -LAST_WINDOW[run] * WINDOW[run[0]]):
+        run_folder = tran_folder(folder, mode, load)
+        run_folder.mkdir(exist_ok=True)
+        write_deck(MODEL / "char_tran.sp", header, netlist, run_folder / "char_tran.sp",
+                   tran_params(mode, load))
+        jobs.append((run_folder / "char_tran.sp", run_folder, ["tran.txt"]))
+    write_deck(MODEL / "char_dc.sp", header, netlist, folder / "char_dc.sp")
+    jobs.append((folder / "char_dc.sp", folder,
+                 [f"{kind}_{mode}.txt" for kind in ("up", "down", "error")
+                  for mode in ("fast", "eco")]))
+
+    # every deck finishes before the first failure is raised, in the order of the list
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(run_ngspice, *job) for job in jobs]
+    for future in futures:
+        future.result()
+
+
 def characterise(folder, header, netlist, corner, vdd, reuse=False):
     folder = Path(folder)
     if not reuse:
-        for name in ("char_dc", "char_tran"):
-            write_deck(MODEL / f"{name}.sp", header, netlist, folder / f"{name}.sp")
-        run_ngspice(folder / "char_dc.sp", folder,
-                    [f"{kind}_{mode}.txt" for kind in ("up", "down", "error")
-                     for mode in ("fast", "eco")])
-        run_ngspice(folder / "char_tran.sp", folder,
-                    [f"tran_{mode}_{load}.txt" for mode in ("fast", "eco") for load in LOADS])
+        simulate(folder, header, netlist)
 
     modes = {}
     for mode in ("fast", "eco"):

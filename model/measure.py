@@ -1,5 +1,6 @@
 """Waveform measurements for the model's characterisation and its comparison."""
 
+import bisect
 import math
 
 
@@ -31,14 +32,20 @@ def window(times, values, start, stop):
 
 def value_at(times, values, when):
     """Linear interpolation at one time inside the record."""
+    return values_at(times, values, [when])[0]
+
+
+def values_at(times, values, whens):
+    """Linear interpolation at several times inside the record, checked once."""
     _check(times, values)
-    if not times[0] <= when <= times[-1]:
-        raise MeasureError(f"{when} is outside {times[0]} to {times[-1]}")
-    for k in range(1, len(times)):
-        if times[k] >= when:
-            share = (when - times[k - 1]) / (times[k] - times[k - 1])
-            return values[k - 1] + share * (values[k] - values[k - 1])
-    return values[-1]
+    found = []
+    for when in whens:
+        if not times[0] <= when <= times[-1]:
+            raise MeasureError(f"{when} is outside {times[0]} to {times[-1]}")
+        k = bisect.bisect_left(times, when, 1)
+        share = (when - times[k - 1]) / (times[k] - times[k - 1])
+        found.append(values[k - 1] + share * (values[k] - values[k - 1]))
+    return found
 
 
 def settling_time(times, values, start, stop, band):

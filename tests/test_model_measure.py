@@ -132,6 +132,14 @@ def test_value_at_outside_fails():
         measure.value_at([0.0, 1.0], [0.0, 1.0], 1.5)
 
 
+def test_values_at_interpolates_at_the_ends_and_on_points():
+    times = [0.0, 1.0, 3.0, 4.0]
+    values = [0.0, 2.0, 6.0, 5.0]
+    found = measure.values_at(times, values, [0.0, 0.5, 1.0, 2.0, 3.5, 4.0])
+    assert found == pytest.approx([0.0, 1.0, 2.0, 4.0, 5.5, 5.0])
+    assert measure.value_at(times, values, 2.0) == found[3]
+
+
 # parameter files and their drift
 
 def write(path, lines):

@@ -183,6 +183,70 @@ phase margin is 45.2 degrees (ss, 3.0 V, 85 C, bcs passives).
 | signoff/punbuf.toml | models | every locked row, the rows of our own, the model bench, the comparator_threshold and boost_width faults; punbuf judged on its extracted layout |
 | signoff/punbuf_drawn.toml | analog | DRC, LVS and extraction of the drawn punbuf, the function_drawn row and the centroid_swap fault |
 
+### CI time
+
+CI took 38 to 41 minutes on 8 cores while the model bench ran its four columns in
+one 84 us transient, about six minutes a corner alone and ten in CI. That bench runs
+eight times, at the four corners and again under the boost_width_model fault. It now
+runs the DC deck and one transient deck a column, each stopped after its last measured
+window, two decks at a time, so that the fault's four corners use the eight cores
+and no more.
+
+| model bench, signoff sim at one corner | tt | ss_hot |
+|---|---|---|
+| one 84 us deck of four columns, then the DC deck | 375 s | 403 s |
+| one deck a column and the DC deck, two at a time | 98 s | 118 s |
+
+A column alone takes other time steps than four together, so the parameters move a
+little. params_drift reads 2.5 % at tt against model/params_tt.svh (KNEE_DOWN_FAST,
+from the slopes of two loads), where it read 0 before. The rise's t_model at tt went
+from 1.313 to 1.290 us and its err_pct from 21.2 to 22.7 %, and every other model
+figure at tt and ss_hot moved by under 0.8 %. The step stays at 5 ns because the lags
+of a few nanoseconds follow it (T_WIND_DOWN_FAST moves by a quarter at 2.5 ns).
+
+We timed every stage of `make test` but the two signoff runs whole, on the extracted
+buffer of commit cd1edff with the model change, while other work shared the machine.
+Each bench ran alone at tt (`signoff sim signoff/punbuf.toml BENCH --corner tt -j 1`,
+two benches at a time), and the mismatch benches with `--samples 2` and `--samples 0`.
+
+| stage | time |
+|---|---|
+| `python3 -m pytest -q tests` | 80 s |
+| `make model-test` | 64 s |
+| `make -B layout` and layout/rules.py | 5 s |
+| DRC, LVS and extraction of signoff/punbuf_drawn.toml | 25 s |
+| `signoff run signoff/punbuf.toml` and `signoff run signoff/punbuf_drawn.toml` | not run whole; about 140 core-minutes of simulation, estimated below |
+
+The runs a bench makes in CI follow from its rows: four corners unless a row names
+fewer, 30 mismatch samples at tt where a row has samples, and the faults' reruns.
+
+| bench | one run at tt | runs in CI | core-minutes |
+|---|---|---|---|
+| idle | 66 s | 32 (tt, 30 samples, comparator_threshold) | 35 |
+| function | 250 s | 7 (4 corners, 3 more in punbuf_drawn) | 29 |
+| model | 98 s on two cores | 8 (4 corners, boost_width_model) | 24 (48 before) |
+| settle_steps_eco | 178 s | 4 | 12 |
+| dc_lin | 13 s, 15 s a sample | 34 (4 corners, 30 samples) | 9 |
+| mode_change | 124 s | 4 | 8 |
+| settle_steps_fast | 101 s | 4 | 7 |
+| loop | 83 s for its six loads and modes | 4 | 6 |
+| startup | 60 s | 4 | 4 |
+| offset | 5 s a sample | 30 | 3 |
+| hold_off | 33 s | 4 | 2 |
+| settle_fast | 14 s | 8 (4 corners, boost_width) | 2 |
+| settle_eco | 23 s | 4 | 2 |
+
+The whole is an estimate made from these tt timings, not a measurement. The
+simulations add up to about 140 core-minutes (165 before the model change), or 18
+minutes on 8 cores if they packed perfectly. CI has taken about twice that figure,
+because the other corners run slower than tt and the longest runs make a tail in
+which few cores are busy. The boost_width_model fault reruns the model bench at four
+corners at once, so its time falls from about ten minutes to about two. If the
+model's four runs in the bench phase also made its tail, as the longest runs there,
+CI should now take about 25 minutes, and otherwise about 33. The idle bench's 30
+samples and the function bench are next: idle is a quarter of the simulation time,
+and a function run, at about four minutes, is now the longest single run.
+
 ## Tools
 
 | tool | use |
