@@ -73,7 +73,7 @@ def draw_comp(cell, origin=(0.0, 0.0)):
     # single devices on a rail: name, PCell, w, l, drain net, gate net
     nmos_singles = [
         ("XMHN", "nmosHV", 8, 0.45, "GBN", "GBN"),
-        ("XMQP", "nmosHV", 4, 0.45, "HN", "CP"),
+        ("XMQP", "nmosHV", 8, 0.45, "HN", "CP"),
         ("XMIP", "nmosHV", 2, 0.45, "CP", "HP"),
         ("XMHI1", "nmosHV", 0.5, 0.45, "HOLDB", "HOLD"),
         ("XMXP", "nmosHV", 1, 0.45, "CP", "HOLD"),
@@ -100,7 +100,7 @@ def draw_comp(cell, origin=(0.0, 0.0)):
 
     # capacitors: name, size, top plate net, bottom plate net
     lead_caps = [("XCDP", 25.8, "COL", "SP"), ("XCDN", 25.8, "SN", "COL")]
-    hold_caps = [("XCHN", 10, "HN", "VSS"), ("XCHP", 10, "HP", "VSS")]
+    hold_caps = [("XCHN", 12, "HN", "VSS"), ("XCHP", 12, "HP", "VSS")]
 
     d = Drawing(cell, origin)
     layout = cell.layout()
@@ -253,7 +253,9 @@ def draw_comp(cell, origin=(0.0, 0.0)):
     x = upright(pmos_upper, x - TAB_GAP + LANE_GAP, source_y, 270)
     if x < m["XMHK2"].activ.right + 0.8:
         x = m["XMHK2"].activ.right + 0.8
-    right_x = upright(pmos_singles, x, source_y, 270) - TAB_GAP
+    # The wider hold discharge XMQP moved the NMOS singles' lanes under those of the PMOS
+    # singles, so the PMOS singles stand 3.6 um further right. The shift was found by trial.
+    right_x = upright(pmos_singles, x + 3.6, source_y, 270) - TAB_GAP
     source_top = max(dev.activ.top for dev in m.values() if dev.activ.bottom >= source_y - 0.01)
     vdd_y = HEIGHT - RAIL
     if source_top + 0.62 + 0.27 > vdd_y + 0.25:

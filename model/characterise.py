@@ -227,10 +227,11 @@ def transient_parameters(folder, mode, drive, boost, resistance):
             across = sign * (out - col)
             actual.append(sign * current - across / resistance)
             demand.append(interpolate(boost[direction], max(across, 0.0), 1))
-        level = 0.5 * max(actual)
-        if not max(demand) > level:
-            raise CharacterisationError(f"{mode}: the grey-level {direction} step's boost exceeds"
-                                        " its DC current")
+        # With the boost fraction on OUT the burst of a grey-level step can run well past the
+        # DC current for its drop, so the two falling edges are compared at half the lower peak.
+        level = 0.5 * min(max(actual), max(demand))
+        if not level > 0.0:
+            raise CharacterisationError(f"{mode}: the grey-level {direction} step fires no boost")
         wanted = measure.first_crossing(times, demand, level, times[demand.index(max(demand))],
                                         rising=False)
         got = measure.first_crossing(times, actual, level, times[actual.index(max(actual))],
