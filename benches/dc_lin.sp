@@ -1,5 +1,8 @@
 punbuf DC linearity, fast and economy mode, input 0.15 V to VDD-0.15 V
 .include $ROOT/ip/punbuf.spice
+* A 10 Tohm shunt on every node, under a picoampere each, lets the operating point converge
+* on the extracted buffer at ss_cold, where it otherwise came from ngspice's transient fallback.
+.option rshunt=1e13
 
 * sweep end, read by the control block
 .csparam vend={vdd-0.15}

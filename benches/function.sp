@@ -1,6 +1,9 @@
 punbuf function: four DUTs follow a stepped DAC voltage
 .include $ROOT/ip/punbuf.spice
 .option method=gear reltol=1e-4
+* A 10 Tohm shunt on every node, under a picoampere each, lets the operating point converge
+* on the extracted buffer at ss_cold, where it otherwise came from ngspice's transient fallback.
+.option rshunt=1e13
 
 .param fast_window=5u eco_window=12u edge=10n
 .param low=0.2 high={vdd-0.2} mid={vdd/2} nudge={vdd/2+10m}

@@ -1,5 +1,8 @@
 punbuf idle: quiescent supply current at five input levels, both modes
 .include $ROOT/ip/punbuf.spice
+* A 10 Tohm shunt on every node, under a picoampere each, lets the operating point converge
+* on the extracted buffer at ss_cold, where it otherwise came from ngspice's transient fallback.
+.option rshunt=1e13
 
 .param lvl1=0.15 lvl2=0.6 lvl3={vdd/2} lvl4={vdd-0.6} lvl5={vdd-0.15}
 

@@ -1,6 +1,9 @@
 punbuf mode_change: MODE switched while idle and in the middle of a full-swing slew
 .include $ROOT/ip/punbuf.spice
 .option method=gear reltol=1e-4
+* A 10 Tohm shunt on every node, under a picoampere each, lets the operating point converge
+* on the extracted buffer at ss_cold, where it otherwise came from ngspice's transient fallback.
+.option rshunt=1e13
 
 .param first=10u second=30u tstop=50u edge=10n lag=300n
 .param low=0.2 high={vdd-0.2} mid={vdd/2}

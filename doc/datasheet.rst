@@ -44,7 +44,7 @@ Operating range
 ---------------
 
 VDD from 3.0 to 3.6 V, -20 to 85 C, IREF 1.0 uA, column load 100 pF to 1 nF.
-The cell is 142.1 x 88.4 um.
+The cell is 145.5 x 88.4 um.
 
 .. image:: punbuf_layout.png
    :width: 60%

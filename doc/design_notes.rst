@@ -383,15 +383,86 @@ nodes carry nanoamperes, and the solver had no path to ground at some of them.
 The bench now has ``.option rshunt=1e13``, which draws under a picoampere a
 node, and reads 6.9 nA at tt.
 
+Hold-off current through the class-AB control
+---------------------------------------------
+
+On the extracted buffer of commit cd1edff the hold_off bench read 5.07 uA at
+ss_cold, and 1.99 uA on the schematic. The hold-off switches held GAP at VDD
+and GAN at VSS, but the class-AB control devices of pb_input stand between
+those two nodes (XMA1, and XMA2 with its cascode XMA3), and their gates ABP and
+ABN hang on bias stacks that carry no current without IREF. At ss_cold those
+nodes sat where picoamperes of leakage and the bench's shunts left them, ABN at
+0.78 V and ABP 0.86 V below VDD. A single control device against a stack of two
+at that voltage conducts microamperes, and it did, from the GAP switch into the
+GAN switch. Each DAC step couples charge onto ABN and ABP, and at -20 C no
+current restores it, so on the extracted netlist the supply rose from 1.81 uA at
+the first input level to 4.54 and 5.07 uA after the steps. At the hot corners
+the leakage brings the nodes back, which is why only ss_cold showed it.
+
+Two changes in pb_comp force the state. A switch on HOLDB (XMXC) pulls PB to
+VDD, so the sources that feed ABN stop and ABN falls near VSS, which turns XMA2
+off. GAP is now pulled up by the HOLDB switch through a diode-connected PMOS
+from VDD (XMXD) instead of straight to VDD. The loop from VDD through the ABP
+stack, XMA1 and the diode then sets the current in XMA1 from the stack's own
+leakage, and GAP rests 0.1 to 0.4 V below VDD, under the output PMOS threshold.
+The switch is placed on the GAP side, so that GAP carries only its drain as
+before. A first version had the diode on the GAP side, and in normal operation
+its midpoint was left with only leakage on it. On that netlist the operating
+point of idle and settle_fast at tt came from the transient fallback.
+
+.. list-table:: boost_hold_off, largest of the six values, uA
+   :header-rows: 1
+
+   * - Corner
+     - Schematic before
+     - Extracted before
+     - Schematic after
+     - Extracted after
+   * - tt
+     - 0.0069
+     - 0.164
+     - 0.0003
+     - 0.0006
+   * - ss_cold
+     - 1.99
+     - 5.07
+     - 0.0001
+     - 0.0002
+   * - ss_hot
+     - 0.0017
+     - 0.0027
+     - 0.0022
+     - 0.0050
+   * - ff_hot
+     - 0.0226
+     - 0.0248
+     - 0.0241
+     - 0.0338
+
+In normal operation both new switches are off. At tt on the extracted buffer
+idle reads the same to the nanoampere (iq_fast 13.717 to 13.957 uA, iq_eco
+5.774 to 6.102 uA). settle_fast reads 1.674 us on the rise and 1.360 us on the
+fall, against 1.666 and 1.361 us before. The block is 3.4 um wider, so the
+comparator tracks CN, SN and HN out to their lanes gained 1.3 to 1.8 fF, and
+the rise moved by 8 ns. The figures come from
+``signoff sim signoff/punbuf.toml BENCH --corner C``, with and without
+``--schematic``, on commit cd1edff (before) and on this change (after).
+
 Operating points found by the transient fallback
 ------------------------------------------------
 
-The sign-off run notes for most transient benches that an operating point
-converged only through ngspice's transient fallback, at one corner or more. The
-loop bench avoids it with its shunt. The transient benches hold the DAC for a
-whole window before the first step, and their figures agree with the schematic's,
-but their starting state is the fallback's. We have not traced which corner and
-node start it.
+The sign-off run noted for most transient benches that an operating point
+converged only through ngspice's transient fallback, at one corner or more. We
+ran the initial operating point of every transient bench alone, at the four
+corners on the schematic and on the extracted buffer. Only ss_cold on the
+extracted buffer fell back (function, settle_fast, settle_eco,
+settle_steps_fast, settle_steps_eco, mode_change and idle, and the first point
+of each dc_lin sweep). Everywhere else dynamic gmin stepping converged. These
+benches now carry the loop bench's ``.option rshunt=1e13``, and with it dynamic
+gmin stepping converges at every corner on both netlists, dc_lin's two sweeps
+included. The shunt draws under a picoampere at each node.
+
+RESULTS_B
 
 Real-number model against the transistors
 -----------------------------------------

@@ -89,8 +89,10 @@ def draw_comp(cell, origin=(0.0, 0.0)):
         ("XMQN", "pmosHV", 10, 0.4, "HP", "CN"),
         ("XMRP", "pmosHV", 1, 0.6, "CP", "GAP"),
         ("XMHI2", "pmosHV", 1, 0.4, "HOLDB", "HOLD"),
-        ("XMXA", "pmosHV", 0.5, 0.4, "GAP", "HOLDB"),
+        ("XMXC", "pmosHV", 0.5, 0.4, "PB", "HOLDB"),
     ]
+    # GAP pull-up for the hold-off: switch, then a diode from VDD
+    hold_pull = [("XMXA", "pmosHV", 0.5, 0.4), ("XMXD", "pmosHV", 0.5, 0.4)]
 
     # mirror finger rows: PCell, unit w, l, pattern, drain of A and B, gate net
     lead_p = ("nmosHV", 1, 0.45, "D" + "B" * 6 + "A" + "B" * 6 + "D", {"A": "SP", "B": "CP"}, "SP")
@@ -253,7 +255,8 @@ def draw_comp(cell, origin=(0.0, 0.0)):
     x = upright(pmos_upper, x - TAB_GAP + LANE_GAP, source_y, 270)
     if x < m["XMHK2"].activ.right + 0.8:
         x = m["XMHK2"].activ.right + 0.8
-    right_x = upright(pmos_singles, x, source_y, 270) - TAB_GAP
+    x = upright(pmos_singles, x, source_y, 270)
+    right_x = upright(hold_pull, x, source_y, 270) - TAB_GAP
     source_top = max(dev.activ.top for dev in m.values() if dev.activ.bottom >= source_y - 0.01)
     vdd_y = HEIGHT - RAIL
     if source_top + 0.62 + 0.27 > vdd_y + 0.25:
@@ -357,6 +360,16 @@ def draw_comp(cell, origin=(0.0, 0.0)):
         to_rail(m[name], "top", vdd, "VDD")
         stub(m[name], "bottom", drain_net, middle)
         gate_to(name, gate_net, middle)
+
+    # GAP pull-up: the diode's drain leaves on its left lane, past its gate pad, and meets
+    # the switch's source strip
+    switch, diode = m["XMXA"], m["XMXD"]
+    stub(switch, "bottom", "GAP", middle)
+    gate_to("XMXA", "HOLDB", middle)
+    to_rail(diode, "top", vdd, "VDD")
+    source = switch.strip("top").center()
+    lane_x = d.to_lane(diode, "bottom", "left", source.y)
+    d.wire("Metal1", [(source.x, source.y), (lane_x, source.y)])
 
     # The inner well ties reach VDD over a Metal2 strap to the VDD lane, since the
     # well alone would leave the mirror sources open.

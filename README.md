@@ -51,7 +51,7 @@ pb_comp has COL as a port beyond the plan, for the slope lead
 
 ![punbuf layout](doc/punbuf_layout.png)
 
-The buffer is drawn as one cell, punbuf, 142.1 x 88.4 um, by layout/punbuf.py in
+The buffer is drawn as one cell, punbuf, 145.5 x 88.4 um, by layout/punbuf.py in
 KLayout from the kit's PCells (layout/bias.py, input.py, comp.py and out.py draw
 the blocks, layout/top.py places and joins them). pb_comp and pb_input form the
 upper row, pb_out and pb_bias the lower one, sharing the VSS rail. The input
