@@ -32,7 +32,12 @@ XMC2B NCS1 PB VDD VDD sg13_hv_pmos w=0.5u l=4u
 XMC3 NC NC NCD1 VSS sg13_hv_nmos w=0.6u l=8u
 XMC4 NCD1 NC NCD2 VSS sg13_hv_nmos w=0.6u l=8u
 XMC5 NCD2 NC NCD3 VSS sg13_hv_nmos w=0.6u l=8u
-XMC6 NCD3 NC VSS VSS sg13_hv_nmos w=0.6u l=8u
+XMC6 NCD3 NC NCD4 VSS sg13_hv_nmos w=0.6u l=8u
+* In economy mode two more devices lift NC by about 70 mV, the mirror degeneration's drop in
+* pb_input, so the mirror keeps its drain-source margin. XMKC shorts them in fast mode.
+XMC7 NCD4 NC NCD5 VSS sg13_hv_nmos w=0.6u l=8u
+XMC8 NCD5 NC VSS VSS sg13_hv_nmos w=0.6u l=8u
+XMKC NCD4 MODE VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * PMOS cascode bias, Iu/4 from a narrow stack
 * 0.41 um holds PC within 10 mV of the Iu/2 stack, as above.

@@ -1,5 +1,5 @@
 * pb_input: complementary pairs, folded-cascode stacked mirror, class-AB control
-.subckt pb_input VDD VSS INP INN NB PB NC PC GAP GAN
+.subckt pb_input VDD VSS MODE INP INN NB PB NC PC GAP GAN
 
 * NMOS pair, WL = 40 um^2 for 1.6 mV sigma, wide for gm/I
 XMN1 X1 INN TN VSS sg13_hv_nmos w=40u l=1u
@@ -30,10 +30,21 @@ XMC1 Y1 PC X1 VDD sg13_hv_pmos w=4u l=1u
 XMC2 GAP PC X2 VDD sg13_hv_pmos w=4u l=1u
 
 * bottom mirror at 0.4 V overdrive, input on the left branch
-XMM1 Z1 W1 VSS VSS sg13_hv_nmos w=1u l=4u
-XMM2 Z2 W1 VSS VSS sg13_hv_nmos w=1u l=4u
+XMM1 Z1 W1 S1 VSS sg13_hv_nmos w=1u l=4u
+XMM2 Z2 W1 S2 VSS sg13_hv_nmos w=1u l=4u
 XMC3 W1 NC Z1 VSS sg13_hv_nmos w=2u l=1u
 XMC4 GAN NC Z2 VSS sg13_hv_nmos w=2u l=1u
+
+* mirror degeneration, economy mode only
+* 42 kohm of rhigh, gm R about 0.23 at tt, cut offset_eco_low from 12.4 to 9.7 mV (schematic,
+* 30 samples). 60 kohm gave 8.6 mV but left 44 degrees of economy margin at ss_cold extracted.
+* The switches short it in fast mode, where 140 mV left the mirror no room under GAN and cost
+* 7 degrees of phase margin at ss_cold, 100 pF. They are 2/1 um so that their gate pads clear
+* the source wiring.
+XRM1 S1 VSS VSS rhigh w=0.5u l=14u
+XRM2 S2 VSS VSS rhigh w=0.5u l=14u
+XMK1 S1 MODE VSS VSS sg13_hv_nmos w=2u l=1u
+XMK2 S2 MODE VSS VSS sg13_hv_nmos w=2u l=1u
 
 * floating source on the left, a copy of the class-AB control
 XMF1 W1 ABP Y1 VDD sg13_hv_pmos w=2u l=1u

@@ -37,10 +37,13 @@ def draw_bias(cell, origin=(0.0, 0.0)):
         ("XMD1b", "nmosHV", 0.5, 8, 30.5, 90, "left"),
         ("XMD2b", "nmosHV", 0.5, 8, 32.7, 90, "left"),
         ("DN2", "nmosHV", 1, 8, 34.9, 90, "right"),
-        ("XMC6", "nmosHV", 0.6, 8, 37.4, 90, "left"),
-        ("XMC5", "nmosHV", 0.6, 8, 39.6, 270, "left"),
-        ("XMC4", "nmosHV", 0.6, 8, 41.8, 90, "left"),
-        ("XMC3", "nmosHV", 0.6, 8, 44.0, 270, "left"),
+        ("XMC8", "nmosHV", 0.6, 8, 37.4, 90, "left"),
+        ("XMC7", "nmosHV", 0.6, 8, 39.6, 270, "left"),
+        ("XMC6", "nmosHV", 0.6, 8, 41.8, 90, "left"),
+        ("XMC5", "nmosHV", 0.6, 8, 44.0, 270, "left"),
+        ("XMC4", "nmosHV", 0.6, 8, 46.2, 90, "left"),
+        ("XMC3", "nmosHV", 0.6, 8, 48.4, 270, "left"),
+        ("XMKC", "nmosHV", 1, 0.45, 50.8, 90, "left"),
         ("XMI2", "pmosHV", 1, 0.4, 2.0, 270, "left"),
         ("DP1", "pmosHV", 1, 4, 5.2, 270, "left"),
         ("XMC1a", "pmosHV", 0.5, 4, 7.4, 270, "left"),
@@ -93,7 +96,7 @@ def draw_bias(cell, origin=(0.0, 0.0)):
 
     # sources on the rails
     for name in ["XMI1", "XMD2a", "XMB1a", "XMR1", "XMR3", "XMR4", "XMR5", "XMR2",
-                 "XMB1b", "XMD2b", "XMC6", "DN1", "DN2"]:
+                 "XMB1b", "XMD2b", "XMC8", "XMKC", "DN1", "DN2"]:
         d.stub(m[name], "bottom", vss)
     for name in ["XMI2", "XMC2a", "XMB2a", "XMB2b", "XMC2b", "XMD6", "DP1", "DP2"]:
         d.stub(m[name], "top", vdd)
@@ -144,9 +147,13 @@ def draw_bias(cell, origin=(0.0, 0.0)):
     d.jog(m["XMC2a"], "bottom", m["XMC1a"], "top")
     d.jog(m["XMC2b"], "bottom", m["XMC1b"], "top")
 
-    # NC stack
-    gate_line("XMC6", "XMC3")
+    # NC stack, its two lowest devices shorted in fast mode
+    gate_line("XMC8", "XMC3")
     gate_to("XMC4", "NC")
+    d.jumper(m["XMC8"], m["XMC7"], "top")
+    d.jumper(m["XMC7"], m["XMC6"], "bottom")
+    d.jog(m["XMKC"], "top", m["XMC6"], "bottom")
+    gate_to("XMKC", "MODE")
     d.jumper(m["XMC6"], m["XMC5"], "top")
     d.jumper(m["XMC5"], m["XMC4"], "bottom")
     d.jumper(m["XMC4"], m["XMC3"], "top")

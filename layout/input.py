@@ -1,7 +1,7 @@
 # pb_input: input pairs, folded stacked mirror and class-AB control
 from collections import defaultdict
 
-from parts import GATE_TAB, Drawing, box
+from parts import GATE_TAB, Drawing, box, um
 
 RAIL = 1.5
 PITCH = 0.6
@@ -10,6 +10,12 @@ GROUP_GAP = 1.0
 TAB_GAP = 1.2
 LANE_GAP = 1.4
 GATE_LINE = 0.42
+
+# mirror degeneration: rhigh pieces, the gap at the middle for the VSS lane, switch width
+RES_PITCH = 1.5
+CENTRE_GAP = 2.1
+SWITCH_W = 2.0
+DEGENERATION_WIDTH = 2 * 0.6 + 6 * RES_PITCH + CENTRE_GAP + 0.9
 
 # Vertical Metal1 lanes beside the devices join the tracks of one net across the
 # rows, from the outer edge inwards. Nets that share a lane never overlap in y.
@@ -164,12 +170,16 @@ def draw_input(cell, origin=(0.0, 0.0)):
     npair_top = max(device.activ.top for _, device in npair + nswitch)
     over_npair = {"TN": npair_y + 0.6, "X1": npair_top - 3.0, "VSS": npair_top - 1.8, "X2": npair_top - 0.6}
 
-    # the finger rows set the block's width
+    # the finger rows set the lanes, and the mirror's degeneration lies beyond them
+    # Placed inside the lanes, it lengthened the W1, Z1 and Z2 tracks by 14 um and cost
+    # 5 degrees of economy phase margin at ss_cold on the extracted buffer.
     x1 = nswitch[-1][1].activ.right + 0.3
-    width = x1 + 1.2 + PITCH * len(RIGHT_LANES)
+    lanes_edge = x1 + 1.2 + PITCH * len(RIGHT_LANES)
+    degeneration_x = lanes_edge + 1.2
+    width = degeneration_x + DEGENERATION_WIDTH + 0.6
     for i, nets in enumerate(RIGHT_LANES):
         for net in nets:
-            lane[net] = width - PITCH * (i + 1)
+            lane[net] = lanes_edge - PITCH * (i + 1)
     upright(mirror, x1 - 0.6, tail_y, TAB_GAP, align="right")
     apart("XMS2", "DM1")
 
@@ -242,9 +252,10 @@ def draw_input(cell, origin=(0.0, 0.0)):
     d.wire("Metal1", [(diode, s3_top.y), (diode, s2_top.y), (s2_top.x, s2_top.y)])
     out_lane("XMS2", "bottom", "right", "ABN", tail_tracks["ABN"])
 
-    # bottom mirror
-    for name in ["DM1", "XMM1a", "XMM2a", "XMM2b", "XMM1b", "DM2"]:
+    # bottom mirror, its sources on S1 and S2
+    for name in ["DM1", "DM2"]:
         d.stub(m[name], "bottom", vss)
+    d.jumper(m["XMM2a"], m["XMM2b"], "bottom")
     d.to_lane(m["DM1"], "top", "left", vss)
     d.to_lane(m["DM2"], "top", "right", vss)
     gate_line("XMM1a", "XMM1b")
@@ -253,6 +264,7 @@ def draw_input(cell, origin=(0.0, 0.0)):
         stub(name, "top", "Z1", tail_tracks["Z1"])
     for name in ["XMM2a", "XMM2b"]:
         stub(name, "top", "Z2", tail_tracks["Z2"])
+    mode_track = draw_degeneration(d, m, degeneration_x, tail_y, vss, tail_tracks["W1"] - 0.53)
 
     # NMOS pair and tail switches
     wire_fingers(npair, "TN", {"A": "X1", "B": "X2"}, "VSS",
@@ -314,7 +326,7 @@ def draw_input(cell, origin=(0.0, 0.0)):
 
     # tracks from their first tap to their last, and out to their lanes
     # A port with one tap gets a short stub of track, for its label and the top level.
-    spans = d.join_taps(taps, lane, [(net, middle[net]) for net in PORTS], width)
+    spans = d.join_taps(taps, lane, [(net, middle[net]) for net in PORTS], lanes_edge)
     spans["VSS"] += [vss, ptap]
     spans["VDD"] += [ntap, vdd]
     for net, ys in spans.items():
@@ -326,6 +338,67 @@ def draw_input(cell, origin=(0.0, 0.0)):
 
     ports = {net: ("Metal2", d.at(min(taps[(net, middle[net])] + [lane.get(net, width)]), middle[net]))
              for net in PORTS}
+    ports["MODE"] = ("Metal2", d.at(*mode_track))
     ports["VSS"] = ("Metal1", d.at(0.5, vss))
     ports["VDD"] = ("Metal1", d.at(0.5, vdd))
     return ports
+
+
+def draw_degeneration(d, m, x, y, vss, mode_y):
+    """The mirror's source resistors and their fast-mode switches, beyond the right-hand lanes.
+
+    Each side is four rhigh pieces in series, S1 in the left four and S2 in the right
+    four in mirror image, with VSS between them. The switches sit above the pieces, and
+    the MODE track joins their gates at mode_y. Returns the left end of that track.
+    """
+    pieces = []
+    for i in range(8):
+        px = x + RES_PITCH * i + (CENTRE_GAP - RES_PITCH if i >= 4 else 0.0)
+        pieces.append(d.pcell(f"XRM{i}", "rhigh", px, y, 0, w=um(0.5), l=um(3.5)))
+    bottom = [p.strip("bottom").center() for p in pieces]
+    top = [p.strip("top").center() for p in pieces]
+
+    def join(a, b):
+        d.wire("Metal1", [(a.x, a.y), (b.x, b.y)])
+
+    # series chains: S1 into piece 0, S2 into piece 7, VSS out of pieces 3 and 4
+    for first, second, ends in [(0, 1, top), (1, 2, bottom), (2, 3, top),
+                                (7, 6, top), (6, 5, bottom), (5, 4, top)]:
+        join(ends[first], ends[second])
+    join(bottom[3], bottom[4])
+    centre = (bottom[3].x + bottom[4].x) / 2
+
+    # switches, gates toward the middle, sources on a VSS lane in the middle
+    switch_y = max(p.activ.top for p in pieces) + 0.6
+    left = d.mos("XMK1", "nmosHV", centre - 1.2 - SWITCH_W, switch_y, SWITCH_W, 1.0)
+    right = d.mos("XMK2", "nmosHV", centre + 1.2, switch_y, SWITCH_W, 1.0)
+    source_y = left.strip("bottom").center().y
+    d.wire("Metal1", [(centre, vss), (centre, source_y)])
+    for switch in [left, right]:
+        source = switch.strip("bottom").center()
+        d.wire("Metal1", [(source.x, source.y), (centre, source.y)])
+    gates = [d.gate_contact(left, "right")[0], d.gate_contact(right, "left")[0]]
+    for gate in gates:
+        d.lane(gate.x, gate.y, mode_y, "Metal2")
+    d.wire("Metal2", [(gates[0].x, mode_y), (gates[1].x, mode_y)])
+
+    # S1 and S2 lanes outside the pieces, from the first piece up to the switch drain
+    s1_x = pieces[0].activ.left - 0.6
+    s2_x = pieces[7].activ.right + 0.6
+    for lane_x, piece, switch in [(s1_x, bottom[0], left), (s2_x, bottom[7], right)]:
+        drain = switch.strip("top").center()
+        d.wire("Metal1", [(piece.x, piece.y), (lane_x, piece.y), (lane_x, drain.y), (drain.x, drain.y)])
+
+    # S1 and S2 on Metal2 above the mirror's source strips, clear of the ABP track along them
+    strips = {name: m[name].strip("bottom").center() for name in ["XMM1a", "XMM1b", "XMM2a", "XMM2b"]}
+    s1_y = strips["XMM1a"].y + 0.9
+    s2_y = strips["XMM1a"].y + 1.5
+    for name in ["XMM1a", "XMM1b"]:
+        d.lane(strips[name].x, strips[name].y, s1_y, "Metal2")
+    d.via(s1_x, s1_y)
+    d.wire("Metal2", [(strips["XMM1a"].x, s1_y), (s1_x, s1_y)])
+    s2_start = (strips["XMM2a"].x + strips["XMM2b"].x) / 2
+    d.lane(s2_start, strips["XMM2a"].y, s2_y, "Metal2")
+    d.via(s2_x, s2_y)
+    d.wire("Metal2", [(s2_start, s2_y), (s2_x, s2_y)])
+    return gates[0].x, mode_y

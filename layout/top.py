@@ -203,7 +203,9 @@ def draw_top(top, blocks):
             stack(d, pad, bottom, "Metal3")
 
     # VDD straps from the lower row's rail to the upper row's, near the given x
-    for near in [(comp.right + inputs.left) / 2, (out.right + bias.left) / 2, width - 0.5 - STRAP / 2]:
+    # The second keeps near pb_out, because further right it would cross the input stage's
+    # GAP and GAN ends, where their Metal4 runs come down.
+    for near in [(comp.right + inputs.left) / 2, out.right + ROW_GAP, width - 0.5 - STRAP / 2]:
         half = STRAP / 2 + WIDE_CLEAR
         strap(space.pick_x(STRAP, width - STRAP, vdd_low.bottom, vdd_high.top, near, half))
 
@@ -278,7 +280,7 @@ def draw_top(top, blocks):
         y = comp.track(net)
         x = riser(net, [bias, inputs], [y])
         link(y, [x, riser(net, [comp], [y], near=comp.right, reach=(y, x))])
-    for net in ["NC", "PC"]:
+    for net in ["NC", "PC", "MODE"]:
         riser(net, [bias, inputs])
 
     # mode, bias to the output stage
