@@ -202,9 +202,19 @@ def draw_top(top, blocks):
             bottom = "Metal2" if _has_cuts([out, bias, comp, inputs], pad) else "Metal1"
             stack(d, pad, bottom, "Metal3")
 
+    # The input stage's GAP and GAN ends, where their Metal4 runs come down, are kept
+    # free of the VDD straps.
+    def end_pad(net):
+        y = inputs.track(net)
+        end = inputs.span(net)[0]
+        return box(end, y, end, y).enlarged(RISER_HALF, RISER_HALF)
+
+    kept = {net: end_pad(net) for net in ["GAP", "GAN"]}
+    for pad in kept.values():
+        space.take("Metal3", pad)
+
     # VDD straps from the lower row's rail to the upper row's, near the given x
-    # The second keeps near pb_out, because further right it would cross the input stage's
-    # GAP and GAN ends, where their Metal4 runs come down.
+    # The second keeps near pb_out.
     for near in [(comp.right + inputs.left) / 2, out.right + ROW_GAP, width - 0.5 - STRAP / 2]:
         half = STRAP / 2 + WIDE_CLEAR
         strap(space.pick_x(STRAP, width - STRAP, vdd_low.bottom, vdd_high.top, near, half))
@@ -266,6 +276,8 @@ def draw_top(top, blocks):
         extend(source, net, x)
         d.via(x, y0, "Metal2", "Metal3")
         pad = box(end, y1, end, y1).enlarged(RISER_HALF, RISER_HALF)
+        if net in kept:
+            space.taken["Metal3"].remove(kept.pop(net))
         run = box(x, y1, end, y1).enlarged(RISER_HALF, RISER_HALF)
         if not space.free("Metal3", pad) or not space.free("Metal4", run):
             raise RuntimeError(f"punbuf: no room for the {net} run at y {y1:.2f}")

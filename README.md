@@ -53,7 +53,7 @@ switches short the bottom mirror's degeneration in fast mode (doc/design_notes.r
 
 ![punbuf layout](doc/punbuf_layout.png)
 
-The buffer is drawn as one cell, punbuf, 157.1 x 88.4 um, by layout/punbuf.py in
+The buffer is drawn as one cell, punbuf, 164.1 x 88.4 um, by layout/punbuf.py in
 KLayout from the kit's PCells (layout/bias.py, input.py, comp.py and out.py draw
 the blocks, layout/top.py places and joins them). pb_comp and pb_input form the
 upper row, pb_out and pb_bias the lower one, sharing the VSS rail. The input
