@@ -36,11 +36,10 @@ XMC3 W1 NC Z1 VSS sg13_hv_nmos w=2u l=1u
 XMC4 GAN NC Z2 VSS sg13_hv_nmos w=2u l=1u
 
 * mirror degeneration, economy mode only
-* 42 kohm of rhigh, gm R about 0.23 at tt, cut offset_eco_low from 12.4 to 9.7 mV (schematic,
-* 30 samples). 60 kohm gave 8.6 mV but left 44 degrees of economy margin at ss_cold extracted.
-* The switches short it in fast mode, where 140 mV left the mirror no room under GAN and cost
-* 7 degrees of phase margin at ss_cold, 100 pF. They are 2/1 um so that their gate pads clear
-* the source wiring.
+* About 45 kohm of rhigh, gm R 0.26 at tt, for less of the mirror's threshold error. 60 kohm
+* left 44 degrees of economy margin at ss_cold. The switches short it in fast mode, where the
+* drop at 2.15 uA took the mirror's margin under GAN. They are 2/1 um so that their gate pads
+* clear the source wiring.
 XRM1 S1 VSS VSS rhigh w=0.5u l=14u
 XRM2 S2 VSS VSS rhigh w=0.5u l=14u
 XMK1 S1 MODE VSS VSS sg13_hv_nmos w=2u l=1u
