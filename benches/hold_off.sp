@@ -33,7 +33,8 @@ Xeco vdd_e 0 iref_e mode_e inp_e out_e out_e col_e punbuf
 Cload_e col_e 0 1n
 
 .save i(Vdd_f) i(Vdd_e)
-.tran 20n {3*dwell}
+* The levels are quiet, so the step is held to 200 ns and not 20 ns.
+.tran 20n {3*dwell} 0 200n
 
 .control
 run
