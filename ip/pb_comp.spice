@@ -1,5 +1,5 @@
 * pb_comp: current comparators on the class-AB replicas, boost gate drivers
-.subckt pb_comp VDD VSS NB PB GAP GAN GBP GBN COL
+.subckt pb_comp VDD VSS NB PB GAP GAN GBP GBN COL HOLD HOLDB
 
 * class-AB gate clamps
 * GAP and GAN stop about 0.8 V past idle during a slew instead of at the rail, so the input
@@ -84,12 +84,5 @@ XMHI2 HOLDB HOLD VDD VDD sg13_hv_pmos w=1u l=0.4u
 XMXP CP HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u
 XMXN CN HOLDB VDD VDD sg13_hv_pmos w=2u l=0.4u
 XMXB GAN HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-* PB goes to VDD, so the PMOS sources stop and ABN in the input stage falls near VSS.
-XMXC PB HOLDB VDD VDD sg13_hv_pmos w=0.5u l=0.4u
-* GAP is pulled up through a diode, not to VDD. ABP floats without bias, and with GAP at VDD
-* the class-AB control PMOS from GAP to GAN drew up to 5 uA at ss_cold. Through the diode it
-* draws picoamperes, and GAP stays within 0.4 V of VDD, under the output PMOS threshold.
-* The switch sits on the GAP side, so that GAP carries only its drain as before.
-XMXA GAP HOLDB GAPS VDD sg13_hv_pmos w=0.5u l=0.4u
-XMXD GAPS GAPS VDD VDD sg13_hv_pmos w=0.5u l=0.4u
+XMXA GAP HOLDB VDD VDD sg13_hv_pmos w=0.5u l=0.4u
 .ends pb_comp

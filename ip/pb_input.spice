@@ -1,5 +1,5 @@
 * pb_input: complementary pairs, folded-cascode stacked mirror, class-AB control
-.subckt pb_input VDD VSS MODE INP INN NB PB NC PC GAP GAN
+.subckt pb_input VDD VSS MODE INP INN NB PB NC PC GAP GAN HOLD HOLDB
 
 * NMOS pair, WL = 40 um^2 for 1.6 mV sigma, wide for gm/I
 XMN1 X1 INN TN VSS sg13_hv_nmos w=40u l=1u
@@ -57,6 +57,12 @@ XMF3 Y1 PC Y1C VSS sg13_hv_nmos w=2u l=1u
 XMA1 GAN ABP GAP VDD sg13_hv_pmos w=2u l=1u
 XMA2 GAPC ABN GAN VSS sg13_hv_nmos w=2u l=1u
 XMA3 GAP PC GAPC VSS sg13_hv_nmos w=2u l=1u
+
+* class-AB control off in hold-off
+* Without IREF the bias stacks below carry no current, and ABN and ABP drift. When IREF is
+* lost with the supply up, ABN took milliseconds to fall, and XMA2 drew tens of uA out of GAP.
+XMA4 ABN HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMA5 ABP HOLDB VDD VDD sg13_hv_pmos w=0.5u l=0.4u
 
 * class-AB bias, Iu/2 a stack
 * Each stack copies one output device in series with half a control device, so the output pair
