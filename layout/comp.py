@@ -31,7 +31,7 @@ LOWER = ["CP", "SP", "HOLD", "HP", "NB"]
 MIDDLE = ["HN", "GAN", "VSS", "COL", "NB", "VDD", "GAP", "PB", "SP", "CP",
           "GBP", "GBN", "HOLD", "HP", "CN", "HOLDB", "SN"]
 UPPER = ["VSS", "HOLD", "CN", "PB", "SN", "HN", "HOLDB"]
-PORTS = ["NB", "PB", "GAP", "GAN", "GBP", "GBN", "COL"]
+PORTS = ["NB", "PB", "GAP", "GAN", "GBP", "GBN", "COL", "HOLD", "HOLDB"]
 
 
 REPLICA_SHIFT = 2.5
@@ -89,10 +89,8 @@ def draw_comp(cell, origin=(0.0, 0.0)):
         ("XMQN", "pmosHV", 10, 0.4, "HP", "CN"),
         ("XMRP", "pmosHV", 1, 0.6, "CP", "GAP"),
         ("XMHI2", "pmosHV", 1, 0.4, "HOLDB", "HOLD"),
-        ("XMXC", "pmosHV", 0.5, 0.4, "PB", "HOLDB"),
+        ("XMXA", "pmosHV", 0.5, 0.4, "GAP", "HOLDB"),
     ]
-    # GAP pull-up for the hold-off: switch, then a diode from VDD
-    hold_pull = [("XMXA", "pmosHV", 0.5, 0.4), ("XMXD", "pmosHV", 0.5, 0.4)]
 
     # mirror finger rows: PCell, unit w, l, pattern, drain of A and B, gate net
     lead_p = ("nmosHV", 1, 0.45, "D" + "B" * 6 + "A" + "B" * 6 + "D", {"A": "SP", "B": "CP"}, "SP")
@@ -257,8 +255,7 @@ def draw_comp(cell, origin=(0.0, 0.0)):
         x = m["XMHK2"].activ.right + 0.8
     # The wider hold discharge XMQP moved the NMOS singles' lanes under those of the PMOS
     # singles, so the PMOS singles stand 3.6 um further right. The shift was found by trial.
-    x = upright(pmos_singles, x + 3.6, source_y, 270)
-    right_x = upright(hold_pull, x, source_y, 270) - TAB_GAP
+    right_x = upright(pmos_singles, x + 3.6, source_y, 270) - TAB_GAP
     source_top = max(dev.activ.top for dev in m.values() if dev.activ.bottom >= source_y - 0.01)
     vdd_y = HEIGHT - RAIL
     if source_top + 0.62 + 0.27 > vdd_y + 0.25:
@@ -362,16 +359,6 @@ def draw_comp(cell, origin=(0.0, 0.0)):
         to_rail(m[name], "top", vdd, "VDD")
         stub(m[name], "bottom", drain_net, middle)
         gate_to(name, gate_net, middle)
-
-    # GAP pull-up: the diode's drain leaves on its left lane, past its gate pad, and meets
-    # the switch's source strip
-    switch, diode = m["XMXA"], m["XMXD"]
-    stub(switch, "bottom", "GAP", middle)
-    gate_to("XMXA", "HOLDB", middle)
-    to_rail(diode, "top", vdd, "VDD")
-    source = switch.strip("top").center()
-    lane_x = d.to_lane(diode, "bottom", "left", source.y)
-    d.wire("Metal1", [(source.x, source.y), (lane_x, source.y)])
 
     # The inner well ties reach VDD over a Metal2 strap to the VDD lane, since the
     # well alone would leave the mirror sources open.

@@ -29,6 +29,11 @@ MIDDLE = ["INP", "INN", "NB", "Z1", "NC", "Z2", "GAN", "ABN",
           "W1", "Y1", "PC", "GAP", "X2", "ABP", "X1", "PB"]
 PORTS = ["INP", "INN", "NB", "PB", "NC", "PC", "GAP", "GAN"]
 
+# The hold-off nets share the two lowest middle tracks with the INP and INN port stubs,
+# from HOLD_START on, so the block keeps its height.
+HOLD_TRACKS = {"HOLD": "INP", "HOLDB": "INN"}
+HOLD_START = 2.7
+
 
 def draw_input(cell, origin=(0.0, 0.0)):
     # finger rows: PCell, w, l, pattern of the two sides A and B and dummies D
@@ -65,12 +70,14 @@ def draw_input(cell, origin=(0.0, 0.0)):
         ("XMC4", "nmosHV", 2, 1, 270, "right"),
         ("XMA2", "nmosHV", 2, 1, 270, "left"),
         ("XMA3", "nmosHV", 2, 1, 90, "right"),
+        ("XMA4", "nmosHV", 0.5, 0.45, 90, "right"),
     ]
     pmos_control = [
         ("XMA1", "pmosHV", 2, 1, 90, "left"),
         ("XMC2", "pmosHV", 4, 1, 90, "left"),
         ("XMF1", "pmosHV", 2, 1, 90, "left"),
         ("XMC1", "pmosHV", 4, 1, 90, "left"),
+        ("XMA5", "pmosHV", 0.5, 0.4, 270, "right"),
     ]
     sources = [
         ("DP1", "pmosHV", 2, 4, 270, "left"),
@@ -297,6 +304,17 @@ def draw_input(cell, origin=(0.0, 0.0)):
         out_lane(name, "top", "right", drain, middle[drain])
         gate_to(name, control, middle[control])
 
+    # hold-off switches on ABN and ABP, sources on the tie rows
+    hold = {net: middle[track] for net, track in HOLD_TRACKS.items()}
+    d.stub(m["XMA4"], "bottom", ptap)
+    stub("XMA4", "top", "ABN", middle["ABN"])
+    gate_to("XMA4", "HOLD", hold["HOLD"])
+    d.stub(m["XMA5"], "top", ntap)
+    stub("XMA5", "bottom", "ABP", middle["ABP"])
+    gate_to("XMA5", "HOLDB", hold["HOLDB"])
+    for net, y in hold.items():
+        taps[(net, y)].append(HOLD_START)
+
     # PMOS pair and tail switches
     wire_fingers(ppair, "TP", {"A": "Z1", "B": "Z2"}, "VDD",
                  {"A": ("INN", "top"), "B": ("INP", "bottom")}, over_ppair)
@@ -338,6 +356,8 @@ def draw_input(cell, origin=(0.0, 0.0)):
 
     ports = {net: ("Metal2", d.at(min(taps[(net, middle[net])] + [lane.get(net, width)]), middle[net]))
              for net in PORTS}
+    for net, y in hold.items():
+        ports[net] = ("Metal2", d.at(HOLD_START, y))
     ports["MODE"] = ("Metal2", d.at(*mode_track))
     ports["VSS"] = ("Metal1", d.at(0.5, vss))
     ports["VDD"] = ("Metal1", d.at(0.5, vdd))

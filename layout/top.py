@@ -202,14 +202,14 @@ def draw_top(top, blocks):
             bottom = "Metal2" if _has_cuts([out, bias, comp, inputs], pad) else "Metal1"
             stack(d, pad, bottom, "Metal3")
 
-    # The input stage's GAP and GAN ends, where their Metal4 runs come down, are kept
-    # free of the VDD straps.
+    # The input stage's GAP, GAN, HOLD and HOLDB ends, where their Metal4 runs come down,
+    # are kept free of the VDD straps.
     def end_pad(net):
         y = inputs.track(net)
         end = inputs.span(net)[0]
         return box(end, y, end, y).enlarged(RISER_HALF, RISER_HALF)
 
-    kept = {net: end_pad(net) for net in ["GAP", "GAN"]}
+    kept = {net: end_pad(net) for net in ["GAP", "GAN", "HOLD", "HOLDB"]}
     for pad in kept.values():
         space.take("Metal3", pad)
 
@@ -306,6 +306,10 @@ def draw_top(top, blocks):
     riser("GAP", [out, comp], near=out.left)
     riser("GAN", [out, comp], near=out.right)
     for net in ["GAP", "GAN"]:
+        bridge(net, comp, inputs)
+
+    # hold-off state, comparators to the input stage
+    for net in ["HOLD", "HOLDB"]:
         bridge(net, comp, inputs)
 
     # comparators to the output stage, the boost gates apart
