@@ -39,8 +39,8 @@ reference current a hold-off node forces both boosts and the class-AB pair off.
 | cell | ports |
 |---|---|
 | pb_bias | VDD VSS IREF MODE MODEB NB PB NC PC |
-| pb_input | VDD VSS MODE INP INN NB PB NC PC GAP GAN |
-| pb_comp | VDD VSS NB PB GAP GAN GBP GBN COL |
+| pb_input | VDD VSS MODE INP INN NB PB NC PC GAP GAN HOLD HOLDB |
+| pb_comp | VDD VSS NB PB GAP GAN GBP GBN COL HOLD HOLDB |
 | pb_out | VDD VSS MODE MODEB GAP GAN GBP GBN OUT COL |
 | punbuf | VDD VSS IREF MODE INP INN OUT COL |
 
@@ -53,7 +53,7 @@ switches short the bottom mirror's degeneration in fast mode (doc/design_notes.r
 
 ![punbuf layout](doc/punbuf_layout.png)
 
-The buffer is drawn as one cell, punbuf, 164.1 x 88.4 um, by layout/punbuf.py in
+The buffer is drawn as one cell, punbuf, 160.7 x 88.4 um, by layout/punbuf.py in
 KLayout from the kit's PCells (layout/bias.py, input.py, comp.py and out.py draw
 the blocks, layout/top.py places and joins them). pb_comp and pb_input form the
 upper row, pb_out and pb_bias the lower one, sharing the VSS rail. The input
