@@ -59,8 +59,9 @@ XMA2 GAPC ABN GAN VSS sg13_hv_nmos w=2u l=1u
 XMA3 GAP PC GAPC VSS sg13_hv_nmos w=2u l=1u
 
 * class-AB control off in hold-off
-* Without IREF the bias stacks below carry no current, and ABN and ABP drift. When IREF is
-* lost with the supply up, ABN took milliseconds to fall, and XMA2 drew tens of uA out of GAP.
+* With no reference the class-AB bias stacks carry no current and leave ABN and ABP floating.
+* When the reference was lost with the supply up, ABN took milliseconds to fall, and XMA2 drew
+* tens of uA out of GAP and pulled the column to VDD.
 XMA4 ABN HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMA5 ABP HOLDB VDD VDD sg13_hv_pmos w=0.5u l=0.4u
 

@@ -30,7 +30,7 @@ MIDDLE = ["INP", "INN", "NB", "Z1", "NC", "Z2", "GAN", "ABN",
 PORTS = ["INP", "INN", "NB", "PB", "NC", "PC", "GAP", "GAN"]
 
 # The hold-off nets share the two lowest middle tracks with the INP and INN port stubs,
-# from HOLD_START on, so the block keeps its height.
+# from HOLD_START on. Tracks of their own would make the block taller than pb_comp.
 HOLD_TRACKS = {"HOLD": "INP", "HOLDB": "INN"}
 HOLD_START = 2.7
 
