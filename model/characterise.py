@@ -282,10 +282,19 @@ def transient_parameters(folder, mode, drive, boost, resistance):
         else:
             params[f"v_on_{direction}"] = 0.0
 
-    # release after the large steps
+    # release after the large steps and the short slews, and one exponential from there to the
+    # 3 mV band. A second burst can hold the current above half for a while after the input stage
+    # has recovered, so the sooner of the two releases is taken.
     for direction, segment in (("up", 3), ("down", 4)):
-        _, recovery = release(run, cload, segment * window, rising=(direction == "up"))
-        params[f"t_rec_{direction}"] = recovery
+        begin = segment * window
+        passed, recovery = release(run, cload, begin, rising=(direction == "up"))
+        _, short = release(run, cload, (segment + 2.5) * window, rising=(direction == "up"))
+        params[f"t_rec_{direction}"] = min(recovery, short)
+        tau = measure.tail_time_constant(run["t"], run["col"], begin + EDGE / 2, passed + recovery,
+                                         begin + window - EDGE, BAND)
+        params[f"r_tail_{direction}"] = tau / cload
+        params.setdefault("large_settling", {})[direction] = measure.settling_time(
+            run["t"], run["col"], begin + EDGE / 2, begin + window - EDGE, BAND)
 
     # refractory hold: the notch asks for the opposite boost soon after the release, and the
     # burst that follows the hold runs on past the boost's DC threshold
@@ -353,6 +362,8 @@ SCALARS = [
     ("T_LOOP_DOWN", "PB_TIME", "t_loop_down", "s, the same for a step down"),
     ("T_REC_UP", "PB_TIME", "t_rec_up", "s, OUT passing INP to the rising boost's release"),
     ("T_REC_DOWN", "PB_TIME", "t_rec_down", "s, the same for the falling boost"),
+    ("R_TAIL_UP", "PB_POSITIVE", "r_tail_up", "ohm, rising release to 3 mV over 1 nF, as one exponential"),
+    ("R_TAIL_DOWN", "PB_POSITIVE", "r_tail_down", "ohm, the same for a falling release"),
     ("T_HOLD_UP", "PB_TIME", "t_hold_up", "s, falling release to the rising boost firing"),
     ("T_HOLD_DOWN", "PB_TIME", "t_hold_down", "s, rising release to the falling boost firing"),
     ("T_BOOST_UP", "PB_TIME", "t_boost_up", "s, lag of the rising boost behind its DC current"),
@@ -474,6 +485,63 @@ def run_model(params, folder, corners, stop, mode=1, cload=1e-9, name="model"):
     return times, columns, currents
 
 
+# ---- the tail, fitted on the large steps
+
+# The tail's resistance is searched until the model's settling time on a large step is within
+# this share of the transistors'.
+TAIL_TOLERANCE = 0.002
+TAIL_TRIES = 8
+
+
+def model_large_steps(params, folder, mode, vdd):
+    """Settling of the model on the large rise and fall of model/char_tran.sp, by direction."""
+    window = WINDOW[mode]
+    low, high = 0.5, vdd - 0.5
+    corners = [(0.0, low), (window, low), (window + EDGE, high), (2 * window, high),
+               (2 * window + EDGE, low)]
+    times, columns, _ = run_model(params, folder, corners, 3 * window, mode=int(mode == "fast"),
+                                  name=f"model_large_{mode}")
+    return {direction: measure.settling_time(times, columns, start + EDGE / 2,
+                                             start + window - EDGE, BAND)
+            for direction, start in (("up", window), ("down", 2 * window))}
+
+
+def next_tail(tries, wanted):
+    """Next resistance to try, by secant through the last two tries (resistance, settling)."""
+    resistance, found = tries[-1]
+    if len(tries) > 1:
+        before, found_before = tries[-2]
+        if found != found_before:
+            guess = resistance + (wanted - found) * (resistance - before) / (found - found_before)
+            if guess > 0.0:
+                return min(max(guess, 0.25 * resistance), 4.0 * resistance)
+    return resistance * (1.25 if found < wanted else 0.8)
+
+
+def fit_tails(path, corner, vdd, modes, folder):
+    """R_TAIL of each mode and direction, so that the model settles the large steps as the
+    transistors do. The parameter file at path holds the result."""
+    for mode in ("fast", "eco"):
+        wanted = modes[mode]["large_settling"]
+        tries = {"up": [], "down": []}
+        for _ in range(TAIL_TRIES):
+            write_params(path, corner, vdd, modes)
+            found = model_large_steps(path, folder, mode, vdd)
+            close = True
+            for direction in ("up", "down"):
+                key = f"r_tail_{direction}"
+                tries[direction].append((modes[mode][key], found[direction]))
+                if abs(found[direction] - wanted[direction]) > TAIL_TOLERANCE * wanted[direction]:
+                    close = False
+                    modes[mode][key] = next_tail(tries[direction], wanted[direction])
+            if close:
+                break
+        else:
+            raise CharacterisationError(
+                f"{mode}: the tail fit left the large steps at {found['up']:.4g} and "
+                f"{found['down']:.4g} s against {wanted['up']:.4g} and {wanted['down']:.4g} s")
+
+
 def model_settling(params, folder, vdd):
     """Fast-mode settling of the model on the full-swing rise and fall into 1 nF."""
     window = WINDOW["fast"]
@@ -537,7 +605,7 @@ def characterise(folder, header, netlist, corner, vdd, reuse=False):
                       f"{params[f't_hold_{held}']:.3g} s is a bound")
 
     params_path = folder / f"params_{corner}.svh"
-    write_params(params_path, corner, vdd, modes)
+    fit_tails(params_path, corner, vdd, modes, folder)
     model = model_settling(params_path, folder, vdd)
     transistors = transistor_settling(folder)
     return params_path, model, transistors

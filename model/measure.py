@@ -69,6 +69,20 @@ def settling_time(times, values, start, stop, band):
     return exit_time - start
 
 
+def tail_time_constant(times, values, start, released, stop, band):
+    """Time constant of one exponential that takes the error left at released to band.
+
+    The error is taken against the value at stop, and the band is left for the last time as in
+    settling_time, counted from start.
+    """
+    settled = start + settling_time(times, values, start, stop, band)
+    final = window(times, values, start, stop)[1][-1]
+    left = abs(value_at(times, values, released) - final)
+    if not left > band:
+        raise MeasureError(f"the error at {released} is {left}, inside the band of {band}")
+    return (settled - released) / math.log(left / band)
+
+
 def first_crossing(times, values, level, start, rising):
     """First time after start at which the waveform crosses level in the given direction."""
     times, values = window(times, values, start, times[-1])

@@ -1,10 +1,8 @@
 // Real-number model of the punbuf column buffer, for panel-level simulation.
-// The column is a capacitor CLOAD, fed by the class-AB pair through Rc and by the boost pair
-// directly. Small errors settle at R_LIN CLOAD, with each boost in its proportional range past
-// its threshold. A large error slews the column at the full drive of the DC sweep, less what
-// the slope lead takes back, until a recovery time after OUT passes INP. OUT leads the column
-// by the clamp current and a fraction of the boost across Rc, so the boost tapers into the
-// target. The opposite boost is then held off for the refractory time.
+// Small errors settle through the class-AB pair at R_LIN CLOAD and each boost's proportional range
+// from the DC sweep. A large error slews the column at the full drive, less the slope lead, until a
+// recovery time after OUT passes INP. From that release the column closes the rest of the error
+// at R_TAIL CLOAD of its direction, until the input or the mode changes.
 
 `timescale 1ns / 1ps
 
@@ -72,9 +70,6 @@ module punbuf #(
   // full drive against column voltage, boost against error
   localparam int PB_POINTS = 80;
 
-  // The boost fraction on OUT carries this share of each boost, drawn as 22/320 and 8/120.
-  localparam real FRACTION_UP = 22.0 / 320.0;
-  localparam real FRACTION_DOWN = 8.0 / 120.0;
   localparam int UP_FAST = 0, DOWN_FAST = 1, UP_ECO = 2, DOWN_ECO = 3;
 
   real drive_v [0:3][0:PB_POINTS-1];
@@ -156,6 +151,7 @@ module punbuf #(
   real r_lin, r_dc, t_loop_up, t_loop_down, vos, i_idle, t_hold_up, t_hold_down, t_boost_up, t_boost_down;
   real t_wind_up, t_wind_down;
   real c_lead_up, c_lead_down, knee_up, knee_down, v_on_up, v_on_down, t_rec_up, t_rec_down;
+  real r_tail_up, r_tail_down;
   int table_up, table_down;
 
   // an unknown MODE keeps the last known mode, and is reported
@@ -173,6 +169,7 @@ module punbuf #(
       knee_up = KNEE_UP_FAST; knee_down = KNEE_DOWN_FAST;
       v_on_up = V_ON_UP_FAST; v_on_down = V_ON_DOWN_FAST;
       t_rec_up = T_REC_UP_FAST; t_rec_down = T_REC_DOWN_FAST;
+      r_tail_up = R_TAIL_UP_FAST; r_tail_down = R_TAIL_DOWN_FAST;
       table_up = UP_FAST; table_down = DOWN_FAST;
     end else begin
       r_lin = R_LIN_ECO; r_dc = R_DC_ECO; t_loop_up = T_LOOP_UP_ECO;
@@ -184,6 +181,7 @@ module punbuf #(
       knee_up = KNEE_UP_ECO; knee_down = KNEE_DOWN_ECO;
       v_on_up = V_ON_UP_ECO; v_on_down = V_ON_DOWN_ECO;
       t_rec_up = T_REC_UP_ECO; t_rec_down = T_REC_DOWN_ECO;
+      r_tail_up = R_TAIL_UP_ECO; r_tail_down = R_TAIL_DOWN_ECO;
       table_up = UP_ECO; table_down = DOWN_ECO;
     end
   endtask
@@ -209,15 +207,17 @@ module punbuf #(
 
   // column state
   int drive;          // +1 slewing up, -1 slewing down, 0 linear
+  int tail;           // direction of the last release, 0 once the input or mode has changed
   bit passed;         // OUT has passed INP while slewing
   real passed_at, now, error, error_seen, class_ab, boost_up, boost_down, hold_up, hold_down;
   real clamp_up, clamp_down, full_up, full_down, column_current, slope, lead_up, lead_down;
-  real last_up, last_down;
-  bit wind_up, wind_down;
+  real last_up, last_down, tail_vin;
+  bit wind_up, wind_down, tail_fast;
   bit started;
 
   initial begin
     drive = 0;
+    tail = 0;
     passed = 0;
     fast = 1;
     hold_up = 0.0;
@@ -246,6 +246,9 @@ module punbuf #(
         started = 1;
       end
 
+      // the tail ends once the input or the mode moves
+      if (tail != 0 && (vin != tail_vin || fast != tail_fast)) tail = 0;
+
       // class-AB clamp and full boost at this column voltage
       clamp_up = drive_at(table_up, vcol, 1'b1);
       clamp_down = drive_at(table_down, vcol, 1'b1);
@@ -261,26 +264,29 @@ module punbuf #(
       // after the hold the drop lags by the wind-up time instead.
       error = vin + vos - vcol;
       if (drive == 1)
-        error_seen = (clamp_up + FRACTION_UP * boost_up) * r_dc;
+        error_seen = clamp_up * r_dc;
       else if (drive == -1)
-        error_seen = -(clamp_down + FRACTION_DOWN * boost_down) * r_dc;
+        error_seen = -clamp_down * r_dc;
+      else if (tail != 0)
+        error_seen = error;
       else if (error_seen > 0.0)
         error_seen = lagged(error_seen, error, wind_up ? t_wind_up : t_loop_up);
       else
         error_seen = lagged(error_seen, error, wind_down ? t_wind_down : t_loop_down);
 
       // slewing starts once the class-AB pair alone would pass its clamp
-      if (drive == 0 && error_seen / r_lin > clamp_up && hold_up <= 0.0) begin
+      if (drive == 0 && tail == 0 && error_seen / r_lin > clamp_up && hold_up <= 0.0) begin
         drive = 1;
         passed = 0;
-      end else if (drive == 0 && -error_seen / r_lin > clamp_down && hold_down <= 0.0) begin
+      end else if (drive == 0 && tail == 0 && -error_seen / r_lin > clamp_down &&
+                   hold_down <= 0.0) begin
         drive = -1;
         passed = 0;
       end
 
-      // While slewing, OUT sits ahead of the column by the drop across Rc of the clamp current
-      // and the boost fraction (boost_up and boost_down still hold the last step's burst). Once
-      // it passes INP the input stage needs the recovery time to pull its gates off their clamps.
+      // While slewing, OUT sits ahead of the column by the drop of the clamp current across Rc.
+      // Once it passes INP the input stage needs the recovery time to pull its gates off their
+      // clamps.
       if (drive == 1 && !passed && error < error_seen) begin
         passed = 1;
         passed_at = now;
@@ -288,17 +294,20 @@ module punbuf #(
         passed = 1;
         passed_at = now;
       end
-      // At the release OUT has come back to INP.
-      if (drive == 1 && passed && now - passed_at >= t_rec_up) begin
+      // At the release OUT has come back to INP, and the tail of this direction begins.
+      if (drive != 0 && passed && now - passed_at >= (drive == 1 ? t_rec_up : t_rec_down)) begin
+        if (drive == 1) begin
+          hold_down = t_hold_down;
+          wind_down = 1;
+        end else begin
+          hold_up = t_hold_up;
+          wind_up = 1;
+        end
+        tail = drive;
+        tail_vin = vin;
+        tail_fast = fast;
         drive = 0;
         error_seen = error;
-        hold_down = t_hold_down;
-        wind_down = 1;
-      end else if (drive == -1 && passed && now - passed_at >= t_rec_down) begin
-        drive = 0;
-        error_seen = error;
-        hold_up = t_hold_up;
-        wind_up = 1;
       end
 
       // lead nodes charge with the column slope past the knee
@@ -316,6 +325,9 @@ module punbuf #(
       end else if (drive == -1) begin
         class_ab = -clamp_down;
         boost_down = lead(clamp_down, full_down, c_lead_down, knee_down, lead_down >= v_on_down);
+      end else if (tail != 0) begin
+        // The bursts and the Rc tail that follow a release are lumped into one exponential.
+        class_ab = error / (tail == 1 ? r_tail_up : r_tail_down);
       end else begin
         class_ab = error_seen / r_lin;
         if (class_ab > clamp_up) class_ab = clamp_up;

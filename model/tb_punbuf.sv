@@ -46,6 +46,11 @@ module punbuf_check #(
     return up ? dut.T_REC_UP_ECO : dut.T_REC_DOWN_ECO;
   endfunction
 
+  function automatic real r_tail(input bit fast, input bit up);
+    if (fast) return up ? dut.R_TAIL_UP_FAST : dut.R_TAIL_DOWN_FAST;
+    return up ? dut.R_TAIL_UP_ECO : dut.R_TAIL_DOWN_ECO;
+  endfunction
+
   function automatic real c_lead(input bit fast, input bit up);
     if (fast) return up ? dut.C_LEAD_UP_FAST : dut.C_LEAD_DOWN_FAST;
     return up ? dut.C_LEAD_UP_ECO : dut.C_LEAD_DOWN_ECO;
@@ -322,8 +327,8 @@ module punbuf_check #(
       weakest = smaller(weakest, led(least_drive(curve(fast, up), low, high), c_lead(fast, up),
                                      knee(fast, up)));
       lag = larger(lag, 2.0 * t_loop(fast) + 2.0 * STEP);
-      tail = larger(tail, t_rec(fast, up) + t_hold(fast) + r_lin(fast) * CLOAD *
-                    $ln(larger(swing, BAND) / BAND));
+      tail = larger(tail, t_rec(fast, up) + t_hold(fast) + larger(r_lin(fast), r_tail(fast, up)) *
+                    CLOAD * $ln(larger(swing, BAND) / BAND));
     end
     slew_low = 0.9 * swing * CLOAD / strongest;
     slew_high = MARGIN * 0.9 * swing * CLOAD / weakest + lag;
@@ -541,6 +546,17 @@ module punbuf_check #(
     return (fast ? SLEW_R_FAST : SLEW_R_ECO) * CLOAD;
   endfunction
 
+  // After the release the column closes the rest at R_TAIL CLOAD, each mode and direction its own.
+  localparam real SLEW_TAIL_UP_FAST = 500.0;
+  localparam real SLEW_TAIL_DOWN_FAST = 250.0;
+  localparam real SLEW_TAIL_UP_ECO = 1000.0;
+  localparam real SLEW_TAIL_DOWN_ECO = 500.0;
+
+  function automatic real slew_tail(input bit fast, input bit up);
+    if (fast) return (up ? SLEW_TAIL_UP_FAST : SLEW_TAIL_DOWN_FAST) * CLOAD;
+    return (up ? SLEW_TAIL_UP_ECO : SLEW_TAIL_DOWN_ECO) * CLOAD;
+  endfunction
+
   function automatic real slew_vos(input bit fast);
     return fast ? SLEW_VOS_FAST : SLEW_VOS_ECO;
   endfunction
@@ -549,7 +565,7 @@ module punbuf_check #(
     return fast ? SLEW_IQ_FAST : SLEW_IQ_ECO;
   endfunction
 
-  // 1 V step: a ramp at the full drive to 0.1 V short of the target, then e^(-t / tau)
+  // 1 V step: a ramp at the full drive to 0.1 V short of the target, then the tail
   task automatic slew_step(input real to, input bit fast);
     bit up;
     string what;
@@ -567,7 +583,7 @@ module punbuf_check #(
                 0.5 * CLOAD / current);
     tail = 0.5 * SLEW_RELEASE;
     expect_time({what, " tail 1/e"}, crossing(target - sign * tail * $exp(-1.0), up) -
-                crossing(target - sign * tail, up), slew_tau(fast));
+                crossing(target - sign * tail, up), slew_tail(fast, up));
     expect_final({what, " final"}, target);
     expect_current({what, " idle iq"}, iq, slew_idle(fast));
     if (up)

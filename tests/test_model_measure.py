@@ -113,6 +113,62 @@ def test_time_constant_of_a_rise_fails():
         measure.time_constant(times, [1.0 + t * 1e6 for t in times], 0.6, 0.15)
 
 
+# tail after a release
+
+def test_tail_time_constant_of_an_exponential_both_ways():
+    tau = 0.2e-6
+    for rising in (True, False):
+        times, values = exponential(tau, 0.0, 4e-6, 40001, rising=rising)
+        found = measure.tail_time_constant(times, values, 0.0, 0.3e-6, 4e-6, 3e-3)
+        assert found == pytest.approx(tau, rel=1e-3)
+
+
+def test_tail_time_constant_of_a_slew_then_a_plateau():
+    # 0.5 V/us to 0.1 V short at 1 us, standing until 2 us, then in at once: one exponential
+    # from 0.1 V to 3 mV in 1 us has 1 us / ln(100 / 3)
+    times = [k * 1e-9 for k in range(4001)]
+    values = [min(0.5e6 * t, 0.5) if t < 2e-6 else 0.6 for t in times]
+    found = measure.tail_time_constant(times, values, 0.0, 1e-6, 4e-6, 3e-3)
+    assert found == pytest.approx(1e-6 / math.log(0.1 / 3e-3), rel=2e-3)
+
+
+def test_tail_time_constant_inside_the_band_fails():
+    times, values = exponential(0.2e-6, 0.0, 4e-6, 4001)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_time_constant(times, values, 0.0, 3e-6, 4e-6, 3e-3)
+
+
+def test_next_tail_steps_towards_the_wanted_time():
+    assert characterise.next_tail([(100.0, 1.0e-6)], 1.2e-6) == pytest.approx(125.0)
+    assert characterise.next_tail([(100.0, 1.0e-6)], 0.8e-6) == pytest.approx(80.0)
+    assert characterise.next_tail([(100.0, 1.0e-6), (125.0, 1.5e-6)], 1.2e-6) == pytest.approx(110.0)
+    assert characterise.next_tail([(125.0, 1.5e-6), (100.0, 1.0e-6)], 1.2e-6) == pytest.approx(110.0)
+
+
+def fit_with(monkeypatch, settling):
+    """fit_tails on a model whose large-step settling is settling(resistance, direction)."""
+    modes = {mode: {"r_tail_up": 100.0, "r_tail_down": 100.0,
+                    "large_settling": {"up": 1.0e-6, "down": 0.8e-6}} for mode in ("fast", "eco")}
+    monkeypatch.setattr(characterise, "write_params", lambda *arguments: None)
+    monkeypatch.setattr(characterise, "model_large_steps", lambda path, folder, mode, vdd: {
+        direction: settling(modes[mode][f"r_tail_{direction}"], direction) for direction in ("up", "down")})
+    characterise.fit_tails("params.svh", "tt", 3.3, modes, ".")
+    return modes
+
+
+def test_fit_tails_finds_the_resistance_of_each_direction(monkeypatch):
+    # settling 0.2 us plus 4 R CLOAD, so 200 ohm up and 150 ohm down
+    modes = fit_with(monkeypatch, lambda resistance, direction: 0.2e-6 + 4.0 * resistance * 1e-9)
+    for mode in ("fast", "eco"):
+        assert modes[mode]["r_tail_up"] == pytest.approx(200.0, rel=3e-3)
+        assert modes[mode]["r_tail_down"] == pytest.approx(150.0, rel=3e-3)
+
+
+def test_fit_tails_that_cannot_reach_fails(monkeypatch):
+    with pytest.raises(characterise.CharacterisationError, match="tail fit"):
+        fit_with(monkeypatch, lambda resistance, direction: 2.0e-6)
+
+
 def test_line_fit_and_a_single_abscissa():
     assert measure.line_fit([0.0, 1.0, 2.0], [1.0, 3.0, 5.0]) == pytest.approx((2.0, 1.0))
     with pytest.raises(measure.MeasureError):

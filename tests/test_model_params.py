@@ -69,6 +69,9 @@ def test_hand_set_file_passes(built, name):
     ("slew_halved", "slew", [r"MISS 1 nF +fast 1 V rise to 0\.5 V", r"MISS 100 pF +eco 1 V fall to 0\.5 V"]),
     ("exponential_doubled", "exponential", [r"MISS 1 nF +fast 1000\.0 mV step 1/e ",
                                             r"MISS 100 pF +eco -0\.5 mV step 1/e "]),
+    ("tail_swapped", "slew", [r"MISS 1 nF +fast 1 V rise tail 1/e", r"MISS 1 nF +fast 1 V fall tail 1/e",
+                              r"MISS 100 pF +eco 1 V fall tail 1/e"]),
+    ("tail_doubled", "slew", [r"MISS 1 nF +fast 1 V rise tail 1/e", r"ok +1 nF +fast 1 V fall tail 1/e"]),
 ])
 def test_closed_forms_catch_a_factor_of_two_and_a_swapped_edge(built, name, check, missed):
     _, output = run_bench(built(name), f"+check={check}")
@@ -98,6 +101,13 @@ def test_negative_time_is_named(built):
     assert result.returncode != 0 or "FATAL" in output
     assert re.search(rf"negative_time\.svh:{broken_line('negative_time')}: T_LOOP_UP_FAST must be a positive time",
                      output), output
+    assert "PASS" not in output
+
+
+def test_negative_tail_is_named(built):
+    result, output = run_bench(built("negative_tail"), "+check=slew")
+    assert result.returncode != 0 or "FATAL" in output
+    assert re.search(rf"negative_tail\.svh:{broken_line('negative_tail')}: R_TAIL_DOWN_ECO must be positive", output), output
     assert "PASS" not in output
 
 

@@ -1,4 +1,4 @@
-// Hand-set punbuf parameters: constant full drive, no lead, release 0.1 V before the target
+// Hand-set punbuf parameters: constant full drive, no lead, release 0.1 V short, a tail each way
 
 `PB_POSITIVE(VDD, 3.3)
 `PB_TABLE_SIZE(2, 2)
@@ -10,6 +10,8 @@
 `PB_TIME(T_LOOP_DOWN_FAST, 1e-12)
 `PB_TIME(T_REC_UP_FAST, 1e-12)
 `PB_TIME(T_REC_DOWN_FAST, 1e-12)
+`PB_POSITIVE(R_TAIL_UP_FAST, 500)
+`PB_POSITIVE(R_TAIL_DOWN_FAST, 250)
 `PB_TIME(T_BOOST_UP_FAST, 1e-12)
 `PB_TIME(T_BOOST_DOWN_FAST, 1e-12)
 `PB_TIME(T_WIND_UP_FAST, 1e-12)
@@ -32,6 +34,8 @@
 `PB_TIME(T_LOOP_DOWN_ECO, 1e-12)
 `PB_TIME(T_REC_UP_ECO, 1e-12)
 `PB_TIME(T_REC_DOWN_ECO, 1e-12)
+`PB_POSITIVE(R_TAIL_UP_ECO, 1000)
+`PB_POSITIVE(R_TAIL_DOWN_ECO, 500)
 `PB_TIME(T_BOOST_UP_ECO, 1e-12)
 `PB_TIME(T_BOOST_DOWN_ECO, 1e-12)
 `PB_TIME(T_WIND_UP_ECO, 1e-12)
