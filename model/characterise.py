@@ -282,9 +282,9 @@ def transient_parameters(folder, mode, drive, boost, resistance):
         else:
             params[f"v_on_{direction}"] = 0.0
 
-    # release after the large steps and the short slews, and one exponential from there to the
-    # 3 mV band. A second burst can hold the current above half for a while after the input stage
-    # has recovered, so the sooner of the two releases is taken.
+    # release after the large steps and the short slews, and the tail from there to the 3 mV band
+    # as a first guess for fit_tails. A second burst can hold the current above half for a while
+    # after the input stage has recovered, so the sooner of the two releases is taken.
     for direction, segment in (("up", 3), ("down", 4)):
         begin = segment * window
         passed, recovery = release(run, cload, begin, rising=(direction == "up"))
@@ -362,8 +362,8 @@ SCALARS = [
     ("T_LOOP_DOWN", "PB_TIME", "t_loop_down", "s, the same for a step down"),
     ("T_REC_UP", "PB_TIME", "t_rec_up", "s, OUT passing INP to the rising boost's release"),
     ("T_REC_DOWN", "PB_TIME", "t_rec_down", "s, the same for the falling boost"),
-    ("R_TAIL_UP", "PB_POSITIVE", "r_tail_up", "ohm, rising release to 3 mV over 1 nF, as one exponential"),
-    ("R_TAIL_DOWN", "PB_POSITIVE", "r_tail_down", "ohm, the same for a falling release"),
+    ("R_TAIL_UP", "PB_POSITIVE", "r_tail_up", "ohm, error over column current after a rising release"),
+    ("R_TAIL_DOWN", "PB_POSITIVE", "r_tail_down", "ohm, the same after a falling release"),
     ("T_HOLD_UP", "PB_TIME", "t_hold_up", "s, falling release to the rising boost firing"),
     ("T_HOLD_DOWN", "PB_TIME", "t_hold_down", "s, rising release to the falling boost firing"),
     ("T_BOOST_UP", "PB_TIME", "t_boost_up", "s, lag of the rising boost behind its DC current"),

@@ -12,8 +12,8 @@
 `PB_TIME(T_LOOP_DOWN_FAST, 2.89789e-08)  // s, the same for a step down
 `PB_TIME(T_REC_UP_FAST, 4.01358e-08)  // s, OUT passing INP to the rising boost's release
 `PB_TIME(T_REC_DOWN_FAST, 3.79218e-08)  // s, the same for the falling boost
-`PB_POSITIVE(R_TAIL_UP_FAST, 139.034)  // ohm, rising release to 3 mV over 1 nF, as one exponential
-`PB_POSITIVE(R_TAIL_DOWN_FAST, 183.962)  // ohm, the same for a falling release
+`PB_POSITIVE(R_TAIL_UP_FAST, 139.034)  // ohm, error over column current after a rising release
+`PB_POSITIVE(R_TAIL_DOWN_FAST, 183.962)  // ohm, the same after a falling release
 `PB_TIME(T_HOLD_UP_FAST, 9.18633e-07)  // s, falling release to the rising boost firing
 `PB_TIME(T_HOLD_DOWN_FAST, 7.78139e-07)  // s, rising release to the falling boost firing
 `PB_TIME(T_BOOST_UP_FAST, 3.02046e-09)  // s, lag of the rising boost behind its DC current
@@ -36,8 +36,8 @@
 `PB_TIME(T_LOOP_DOWN_ECO, 5.33873e-08)  // s, the same for a step down
 `PB_TIME(T_REC_UP_ECO, 9.3997e-08)  // s, OUT passing INP to the rising boost's release
 `PB_TIME(T_REC_DOWN_ECO, 8.05607e-08)  // s, the same for the falling boost
-`PB_POSITIVE(R_TAIL_UP_ECO, 335.658)  // ohm, rising release to 3 mV over 1 nF, as one exponential
-`PB_POSITIVE(R_TAIL_DOWN_ECO, 235.89)  // ohm, the same for a falling release
+`PB_POSITIVE(R_TAIL_UP_ECO, 335.658)  // ohm, error over column current after a rising release
+`PB_POSITIVE(R_TAIL_DOWN_ECO, 235.89)  // ohm, the same after a falling release
 `PB_TIME(T_HOLD_UP_ECO, 2.23536e-06)  // s, falling release to the rising boost firing
 `PB_TIME(T_HOLD_DOWN_ECO, 1.81262e-06)  // s, rising release to the falling boost firing
 `PB_TIME(T_BOOST_UP_ECO, 4.26264e-09)  // s, lag of the rising boost behind its DC current
