@@ -317,7 +317,9 @@ def transient_parameters(folder, mode, drive, boost, resistance):
                 fired = k
                 break
         if fired is None:
-            raise CharacterisationError(f"{mode}: the {held} boost never fired after the notch")
+            params[f"hold_seen_{held}"] = False
+            continue
+        params[f"hold_seen_{held}"] = True
         params[f"t_hold_{held}"] = times[fired] - released
         params[f"hold_bounded_{held}"] = times[fired] - notch < 20e-9
 
@@ -338,7 +340,26 @@ def transient_parameters(folder, mode, drive, boost, resistance):
             params[f"t_wind_{held}"] = max(past / speed, 1e-9)
         else:
             params[f"t_wind_{held}"] = 1e-9
+    fill_unseen_hold(params, mode)
     return params
+
+
+def fill_unseen_hold(params, mode):
+    """Give a hold that the notch did not show the other comparator's figures.
+
+    With a slow boost the slew may not have released when the notch comes, and the class-AB
+    pair then closes the notch alone. The two holds are copies of one circuit, so the other
+    side's hold and wind-up lag stand in, and the hold is marked as unseen.
+    """
+    seen = [held for held in ("up", "down") if params[f"hold_seen_{held}"]]
+    if not seen:
+        raise CharacterisationError(f"{mode}: neither boost fired after its notch")
+    for held in ("up", "down"):
+        if not params[f"hold_seen_{held}"]:
+            other = seen[0]
+            params[f"t_hold_{held}"] = params[f"t_hold_{other}"]
+            params[f"t_wind_{held}"] = params[f"t_wind_{other}"]
+            params[f"hold_bounded_{held}"] = params[f"hold_bounded_{other}"]
 
 
 def transistor_settling(folder):
@@ -600,7 +621,10 @@ def characterise(folder, header, netlist, corner, vdd, reuse=False):
         params["drive"] = drive
         modes[mode] = params
         for held in ("up", "down"):
-            if params[f"hold_bounded_{held}"]:
+            if not params[f"hold_seen_{held}"]:
+                print(f"note: {mode} {held} boost never fired after its notch, so the other "
+                      f"boost's hold of {params[f't_hold_{held}']:.3g} s stands in")
+            elif params[f"hold_bounded_{held}"]:
                 print(f"note: {mode} {held} boost fired at the notch, so its hold of "
                       f"{params[f't_hold_{held}']:.3g} s is a bound")
 

@@ -269,3 +269,35 @@ def test_read_table_rejects_a_word(tmp_path):
     path.write_text("0 1 2\n1 x 3\n")
     with pytest.raises(characterise.CharacterisationError):
         characterise.read_table(path, 2)
+
+
+def hold_params(up_seen, down_seen):
+    params = {"hold_seen_up": up_seen, "hold_seen_down": down_seen}
+    if up_seen:
+        params.update(t_hold_up=0.5e-6, t_wind_up=3e-9, hold_bounded_up=False)
+    if down_seen:
+        params.update(t_hold_down=0.7e-6, t_wind_down=5e-9, hold_bounded_down=True)
+    return params
+
+
+def test_unseen_hold_takes_the_other_side_in_both_orders():
+    params = hold_params(True, False)
+    characterise.fill_unseen_hold(params, "fast")
+    assert params["t_hold_down"] == 0.5e-6 and params["t_wind_down"] == 3e-9
+    assert params["hold_bounded_down"] is False
+
+    params = hold_params(False, True)
+    characterise.fill_unseen_hold(params, "fast")
+    assert params["t_hold_up"] == 0.7e-6 and params["t_wind_up"] == 5e-9
+    assert params["hold_bounded_up"] is True
+
+
+def test_seen_holds_are_left_alone():
+    params = hold_params(True, True)
+    characterise.fill_unseen_hold(params, "eco")
+    assert params["t_hold_up"] == 0.5e-6 and params["t_hold_down"] == 0.7e-6
+
+
+def test_no_hold_seen_fails():
+    with pytest.raises(characterise.CharacterisationError, match="neither boost fired"):
+        characterise.fill_unseen_hold(hold_params(False, False), "eco")
