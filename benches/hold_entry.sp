@@ -4,7 +4,8 @@ punbuf hold_entry: reference removed with the supply up, column move and supply 
 .option rshunt=1e13
 
 * The reference falls from 1 uA to 0 over a microsecond once the column has settled.
-.param lvl={vdd/2} off=10u
+* The input sits 0.2 V below VDD, where the probe runs moved the column most.
+.param lvl={vdd-0.2} off=10u
 .csparam off={off}
 
 * fast mode DUT
@@ -49,19 +50,20 @@ meas tran low_eco min v(col_e) from=$&off to=$&stop
 meas tran supply_fast avg i(Vdd_f) from=$&last to=$&stop
 meas tran supply_eco avg i(Vdd_e) from=$&last to=$&stop
 
-let col_move_fast = 1e3 * (high_fast - start_fast)
+* Each figure is printed for the fast DUT, then for the economy DUT.
+let col_move = 1e3 * (high_fast - start_fast)
 if low_fast < start_fast - (high_fast - start_fast)
-  let col_move_fast = 1e3 * (start_fast - low_fast)
+  let col_move = 1e3 * (start_fast - low_fast)
 end
-let col_move_eco = 1e3 * (high_eco - start_eco)
+let iq_entry = -1e6 * supply_fast
+print col_move
+print iq_entry
+let col_move = 1e3 * (high_eco - start_eco)
 if low_eco < start_eco - (high_eco - start_eco)
-  let col_move_eco = 1e3 * (start_eco - low_eco)
+  let col_move = 1e3 * (start_eco - low_eco)
 end
-let iq_entry_fast = -1e6 * supply_fast
-let iq_entry_eco = -1e6 * supply_eco
-print col_move_fast
-print col_move_eco
-print iq_entry_fast
-print iq_entry_eco
+let iq_entry = -1e6 * supply_eco
+print col_move
+print iq_entry
 .endc
 .end

@@ -374,6 +374,43 @@ economy margin at ff_hot fell by 12 degrees on the schematic, at 1.44 times by
 costs 6 to 9 degrees. Three attempts are recorded in doc/attempts/. The same
 causes set linearity_mismatch, whose attempts are recorded beside them.
 
+Mirror degeneration in economy mode
+-----------------------------------
+
+The bottom mirror now has 45 kohm of rhigh in each source (XRM1, XRM2), and
+two switches on MODE (XMK1, XMK2) short them in fast mode. In economy mode at
+0.2 V each mirror device carries 0.87 uA with a gm of 5.7 uS, so gm R is 0.26
+and the mirror's current error from a threshold step falls by 1/(1 + gm R), to
+about 1.41 mV a device of input offset against 1.78 mV. The degeneration also
+raises the mirror's input resistance at W1 by the same factor, which lowers its
+pole, so it was sized at the phase margin rather than the offset. A trial at
+60 kohm read 8.6 mV on the schematic but left 44 degrees of economy margin at
+ss_cold on the extracted buffer, below the 45-degree limit. In fast mode the
+mirror carries 2.15 uA, and the same resistors took 140 mV from under GAN and
+cost 7 degrees at ss_cold, 100 pF, in a trial without the switches. In fast
+mode the switches leave 3.4 mV across each source. Two more devices at the
+foot of the NC stack in pb_bias (XMC7, XMC8), shorted by XMKC in fast mode,
+raise NC in economy mode, so the mirror keeps its drain-source margin (Z1 at
+0.35 V against 0.04 V on the source and a vdsat of 0.25 V).
+
+On commit 28d32cb at tt offset_eco_low reads -8.32 mV on the extracted buffer
+(``signoff sim signoff/punbuf.toml offset --corner tt``) and 8.80 mV on the
+schematic (the same with ``--schematic``), both at the 30 sign-off samples.
+The design target is set on 300 samples, and
+``signoff sim signoff/punbuf.toml offset --samples 300 -j 5`` on the extracted
+buffer of the same commit reads -7.91 mV (mean and 3 sigma, low side; sigma
+2.63 mV, the worst sample -9.07 mV) against the 9 mV target. The other five
+offset rows read 4.1 to 8.2 mV in the same run. The operating point figures
+above come from an ``op`` deck on the schematic at tt with the input at 0.2 V.
+
+linearity_mismatch did not follow. dc_lin on the same commit
+(``signoff sim signoff/punbuf.toml dc_lin --corner tt``) reads 3.24 mV in
+sample 30, the one value of 60 over the 2 mV limit. In that sample the economy
+offset is -7.2 mV with the PMOS pair alone and -0.3 mV with the NMOS pair
+alone, so the line bends by a step of 7 mV between the two regions. The step
+comes from the pairs and the tail switches, which the degeneration does not
+touch, and the row stays in signoff/pending.
+
 Hold-off bench without an operating point
 -----------------------------------------
 
@@ -399,54 +436,60 @@ current restores it, so on the extracted netlist the supply rose from 1.81 uA at
 the first input level to 4.54 and 5.07 uA after the steps. At the hot corners
 the leakage brings the nodes back, which is why only ss_cold showed it.
 
-Two changes in pb_comp force the state. A switch on HOLDB (XMXC) pulls PB to
-VDD, so the sources that feed ABN stop and ABN falls near VSS, which turns XMA2
-off. GAP is now pulled up by the HOLDB switch through a diode-connected PMOS
-from VDD (XMXD) instead of straight to VDD. The loop from VDD through the ABP
-stack, XMA1 and the diode then sets the current in XMA1 from the stack's own
-leakage, and GAP rests 0.1 to 0.4 V below VDD, under the output PMOS threshold.
-The switch is placed on the GAP side, so that GAP carries only its drain as
-before. A first version had the diode on the GAP side, and in normal operation
-its midpoint was left with only leakage on it. On that netlist the operating
-point of idle and settle_fast at tt came from the transient fallback.
+A first fix, on commit 0ce05e8, changed pb_comp alone. A switch on HOLDB
+(XMXC) pulled PB to VDD, so that the sources feeding ABN stopped, and GAP was
+pulled up through a diode-connected PMOS (XMXD), so that XMA1 carried only the
+leakage of the ABP stack. boost_hold_off then read at most 0.034 uA at the four
+corners on both netlists, and idle and settle_fast at tt did not move. That was
+enough for a buffer powered up without a reference, but not for one that loses
+the reference while running. ABN then discharges only through its own diode
+stack (XMS2, XMS3) in subthreshold, over milliseconds, and meanwhile XMA2 draws
+tens of microamperes out of GAP. GAP was held only by the diode, so it fell by
+about 1 V and the output PMOS drove the column towards VDD. With IREF ramped
+from 1 uA to 0 over 1 us once the column had settled into 1 nF, the fast-mode
+column rose by 1.32 V within 100 us at tt from 1.65 V, and the supply still
+drew 1.44 uA. At ss_cold the column reached the 3.0 V rail from every input
+level and the supply drew 9.1 to 9.3 uA (schematic, an ngspice deck of that
+ramp at 0.2 V, 1.65 V and VDD - 0.2 V).
 
-.. list-table:: boost_hold_off, largest of the six values, uA
+We now switch the control devices off directly. In pb_input an NMOS on HOLD
+(XMA4, 0.5/0.45 um) pulls ABN to VSS, and a PMOS on HOLDB (XMA5, 0.5/0.4 um)
+pulls ABP to VDD, so pb_input has HOLD and HOLDB as ports. XMA1, XMA2 and the
+floating-source copy are then off whatever the bias stacks do. GAP goes back to
+a plain HOLDB switch to VDD (XMXA), and XMXD and XMXC are removed. Without XMXC,
+PB rests about 0.1 V below VDD in hold-off and the PB sources leak a few tens
+of nanoamperes, so boost_hold_off reads 0.02 to 0.03 uA instead of 0.0003 uA,
+still well under 1 uA. After the same ramp the column now moves by 1.1 mV at
+most and the supply is under 4 nA at 100 us, at tt and ss_cold, in both modes,
+at every level and on both netlists. The bench hold_entry keeps the case at
+VDD - 0.2 V, where the column moved most, with the rows hold_entry_move and
+hold_entry_iq. Idle current, settle_fast, the loop's phase margin at tt and
+startup at ss_cold read as before on the schematic. The two switches sit at the
+ends of the control rows in pb_input, and HOLD and HOLDB reach them on the two
+lowest middle tracks, so that the block keeps pb_comp's height.
+
+.. list-table:: boost_hold_off with the switches on ABN and ABP, largest of the six values, uA
    :header-rows: 1
 
    * - Corner
-     - Schematic before
-     - Extracted before
-     - Schematic after
-     - Extracted after
+     - Schematic
+     - Extracted
    * - tt
-     - 0.0069
-     - 0.164
-     - 0.0003
-     - 0.0006
-   * - ss_cold
-     - 1.99
-     - 5.07
-     - 0.0001
-     - 0.0002
+     - 0.029
+     - 0.030
    * - ss_hot
-     - 0.0017
-     - 0.0027
-     - 0.0022
-     - 0.0050
+     - 0.034
+     - 0.0055
    * - ff_hot
-     - 0.0226
-     - 0.0248
-     - 0.0241
-     - 0.0338
+     - 0.024
+     - 0.026
+   * - ss_cold
+     - 0.024
+     - 0.024
 
-In normal operation both new switches are off. At tt on the extracted buffer
-idle reads the same to the nanoampere (iq_fast 13.717 to 13.957 uA, iq_eco
-5.774 to 6.102 uA). settle_fast reads 1.674 us on the rise and 1.360 us on the
-fall, against 1.666 and 1.361 us before. The block is 3.4 um wider, so the
-comparator tracks CN, SN and HN out to their lanes gained 1.3 to 1.8 fF, and
-the rise moved by 8 ns. The figures come from
-``signoff sim signoff/punbuf.toml BENCH --corner C``, with and without
-``--schematic``, on commit cd1edff (before) and on this change (after).
+The figures come from ``signoff sim signoff/punbuf.toml hold_off --corner C``,
+with and without ``--schematic``, on commit 49cf610, and from the ramp deck on
+commit a1a5c36 (schematic) and 49cf610 (extracted).
 
 Operating points found by the transient fallback
 ------------------------------------------------
@@ -462,7 +505,9 @@ benches now carry the loop bench's ``.option rshunt=1e13``, and with it dynamic
 gmin stepping converges at every corner on both netlists, dc_lin's two sweeps
 included. The shunt draws under a picoampere at each node.
 
-RESULTS_B
+The whole ``signoff run signoff/punbuf.toml -j 6`` on commit 28d32cb printed
+no note of a transient fallback, and its figures at ss_cold agree with the
+other corners (settle_fast 1.52 and 1.07 us, stability 47.2 degrees).
 
 Real-number model against the transistors
 -----------------------------------------
@@ -474,25 +519,43 @@ node must first charge through the MIM capacitor to a diode drop. The model's
 lead now acts once the column has swung by V_ON past the knee, measured on a
 2.3 V step at 1 nF, and the slews agree to a few tens of nanoseconds.
 
-After the first overshoot the transistors wait out the refractory hold, and one
-boost burst, sometimes two, brings the column back. The figures here are from
-the model bench (``signoff sim signoff/punbuf.toml model`` at each corner) on the
-extracted buffer of commit 1f5c4d0, whose last two windows are the transistors'
-full swings. Where that burst ends sets
-the settling time, since a residual of 8 mV costs another 0.8 us of Rc CL tail
-and one under 3 mV costs nothing. The bursts do not end alike. The pull-down
-burst after a rise stops near its DC threshold (7.7 to 10.3 mV short of the
-target at tt, ss_hot and ss_cold, 2.4 mV at ff_hot),
-while the pull-up burst after a fall runs well past it (15 to 21 mV the other
-way at tt, ss_cold and ff_hot). The small-step loop response is the same on both
-sides (29 ns at tt), so the asymmetry is a large-signal one of the comparators
-and their hold nodes. The model takes the lag of OUT - COL in the first burst
-after a hold from a notch in the input soon after a release, one notch a side,
-but the rises stay 0.2 to 21 % and the falls 17 to 52 % off.
-Four recorded attempts are in doc/attempts/, and model_agreement stands in
-signoff/pending. The model's settling times are given beside the transistors'
-in the datasheet, so that a panel simulation can be read with that error in
-mind.
+With the boost fraction the transistors no longer overshoot. After the slew
+they land 5 to 15 mV short in one to three boost bursts and finish on the Rc CL
+tail, about 0.8 us at tt. The 3 mV time is set by where the last burst stops,
+and whether one more burst fires turns on a millivolt or two against the
+boost's DC threshold (about 10 mV at tt and 11 mV at ss_cold). We therefore
+lump everything after the release into one exponential. While slewing, OUT
+leads the column by the clamp current across Rc. The slew releases a recovery
+time after OUT passes INP, and from then on the column current is the error over
+R_TAIL of that mode and direction, until the input or the mode changes. A
+resistance rather than a time constant lets the tail scale with the load.
+model/characterise.py fits R_TAIL by running the model on the large rise and
+fall of model/char_tran.sp (2.3 V steps, 0.5 V from each rail) until its 3 mV
+time is within 0.2 % of the transistors'. No parameter comes from the full
+swings that it is compared on. A first cut that also let the fraction lead OUT
+in the model passed INP 0.8 to 1.2 V short of the target, where the
+transistors pass at 0.23 to 0.46 V, and restarted the slew several times.
+
+The figures below are from ``signoff sim signoff/punbuf.toml model --corner C
+-j 2`` on commit 79eb5bb (the circuit of commit 21e90c5).
+
+=======  ==========  ==========
+Corner   Rise error  Fall error
+=======  ==========  ==========
+tt       2.3 %       10.5 %
+ss_hot   10.9 %      4.7 %
+ff_hot   7.6 %       10.1 %
+ss_cold  21.2 %      4.5 %
+=======  ==========  ==========
+
+About 8 % of this lies in the transistors themselves. With their own release
+put into the fitted exponential, the full swings come out 0.1 and 8.2 % off at
+tt and 9.0 and 7.1 % at ss_hot. At ss_cold the large rise lands 14 mV short,
+above the pull-up threshold, and takes one more burst, while the full swing
+lands 10.6 mV short, just under it, and finishes on the Rc tail, so the two
+differ by about 24 % on the transistors alone. Six recorded attempts are in
+doc/attempts/, model_agreement stays in signoff/pending, and the datasheet
+gives the model's settling times beside the transistors'.
 
 Model characterisation lost under the boost fault
 -------------------------------------------------
@@ -505,6 +568,17 @@ with a missing figure as an error, not as a caught fault, so the fault was
 reported as not caught although ss_hot read 2.52 us. model/char_dc.sp now has
 ``.option rshunt=1e13``, as the hold_off bench has, and the same deck then ran
 through at ss_cold with the fault applied (ngspice on CI's deck of that run).
+
+With the longer hold the same fault stopped the command at ss_hot in both
+modes ("the down boost never fired after the notch"). The quarter-width pull-up
+boost has not released by the time the notch comes, 0.4 us after the step, so
+the class-AB pair closes the notch alone and the pull-down hold cannot be seen.
+The two holds are copies of one circuit, so model/characterise.py now gives an
+unseen hold the other comparator's hold and wind-up lag and prints a note, and
+it still stops when neither is seen. On a patched copy of commit 7dc5b08 at
+ss_hot (``signoff sim signoff/punbuf.toml model --corner ss_hot -j 2``) the
+notes name both modes, and model_settle_fast reads 3.59 us against 2.5 us, with
+the transistors at 3.69 us.
 
 Correction burst after a full swing into 1 nF
 ---------------------------------------------

@@ -44,3 +44,34 @@ is brought back by the opposite boost after the hold. Making the relaxation
 fade would need the input stage out of its clamp before the fraction takes
 over, and the 100 pF step would need the boost to stay off when the class-AB
 pair alone closes the error within a few Rc CL. Neither was tried here.
+
+With the longer hold
+--------------------
+
+XMQP at 8 um and 12 um hold capacitors (design notes, "Opposite burst after a
+small step into 100 pF") removed the opposite burst at 100 pF. Three more
+changes were tried on the schematic with each net's extracted wiring
+capacitance, ``signoff sim signoff/punbuf.toml settle_fast --corner tt
+--schematic`` on a scratch copy: the gate driver at two thirds of its gain
+(11 and 28 um), a 50 ns low-pass on the fraction's gate, and a standing bias of
+0.025 Iu in each lead node. Each left the relaxation in place, and none was
+kept.
+
+The whole ``signoff run signoff/punbuf.toml -j 6`` on the extracted buffer of
+commit 28d32cb, which carries the longer hold and the economy degeneration,
+reads:
+
+=================== ===== ====== ====== =======
+row                 tt    ss_hot ff_hot ss_cold
+=================== ===== ====== ====== =======
+overshoot_fast (mV) 0     0      0.003  0
+overshoot_eco (mV)  0     0      0.003  0
+bursts_fast         3     1      2      2
+bursts_eco          3     1      2      3
+bursts_steps_fast   3     4      2      3
+bursts_steps_eco    3     4      4      3
+=================== ===== ====== ====== =======
+
+Every burst after a step now has the sign of the first one. The settle_steps
+records at ss_hot show the first burst, then one to three more of 8 to 36 ns
+each, 20 to 110 ns apart, at 1 nF and at 100 pF alike.

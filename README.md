@@ -17,11 +17,16 @@ transmission gate bypasses its economy segment.
 
 A few parts keep the boost well behaved. Source-follower clamps stop GAP and GAN
 about 0.8 V past idle during a slew, so the input stage brings them back
-quickly. A slope lead from COL (1 pF MIM per comparator) takes boost gain away
-above about 3 V/us, which matters at 100 pF. While one boost runs it holds the
-other comparator off for about 0.35 us (0.9 us in economy mode), so an overshoot
-at 100 pF is taken back by the class-AB loop instead of starting a hunt. With no
-reference current a hold-off node forces both boosts and the class-AB pair off.
+quickly. A copy of each boost device at 1:14.5 of its width drives OUT, so OUT
+leads the column by Rc times a fourteenth of the boost, the input stage leaves
+slew early, and the boost tapers into the target instead of overshooting. A
+slope lead from COL (1 pF MIM per comparator) takes boost gain away above about
+3 V/us, which matters at 100 pF. While one boost runs it holds the other
+comparator off for about 0.55 us (1.4 us in economy mode), so an overshoot at
+100 pF is taken back by the class-AB loop instead of starting a hunt. In economy
+mode the bottom mirror of the input stage is degenerated for a lower offset.
+With no reference current a hold-off node forces both boosts and the class-AB
+pair off.
 
 ```
              +---------+   NB PB NC PC   +-----------+   GAP, GAN   +------------+
@@ -47,7 +52,10 @@ reference current a hold-off node forces both boosts and the class-AB pair off.
 pb_comp has COL as a port beyond the plan, for the slope lead
 (doc/design_notes.rst, "Boost hunting at 100 pF"), and pb_input has MODE, whose
 switches short the bottom mirror's degeneration in fast mode (doc/design_notes.rst,
-"Mirror degeneration in economy mode").
+"Mirror degeneration in economy mode"). HOLD and HOLDB run from pb_comp's
+hold-off node to pb_input, where they switch the class-AB control off when the
+reference is lost (doc/design_notes.rst, "Hold-off current through the class-AB
+control").
 
 ## Layout
 
