@@ -23,7 +23,9 @@ Pins
      - 3.0 to 3.6 V
    * - IREF
      - input
-     - reference current, 1.0 uA into the pin, from a source outside the buffer
+     - reference current, 1.0 uA into the pin, from a source outside the buffer.
+       Without it both boosts and the class-AB pair are held off and COL is
+       left at high impedance.
    * - MODE
      - input
      - static CMOS level, 1 = fast, 0 = economy, changed between line times
@@ -44,7 +46,7 @@ Operating range
 ---------------
 
 VDD from 3.0 to 3.6 V, -20 to 85 C, IREF 1.0 uA, column load 100 pF to 1 nF.
-The cell is 145.5 x 88.4 um.
+The cell is 160.7 x 88.4 um.
 
 .. image:: punbuf_layout.png
    :width: 60%

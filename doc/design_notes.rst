@@ -509,6 +509,21 @@ The whole ``signoff run signoff/punbuf.toml -j 6`` on commit 28d32cb printed
 no note of a transient fallback, and its figures at ss_cold agree with the
 other corners (settle_fast 1.52 and 1.07 us, stability 47.2 degrees).
 
+With the hold-off switches in pb_input the hold_off bench, which has no
+reference current, fell back again at tt and ss_cold (sign-off run of commit
+6e996c7), on the schematic too. A tenfold stronger shunt converged at tt but
+not at ss_cold, and ``.nodeset`` on HOLD, HOLDB, PB and NB changed nothing, so
+the deck now says which state the fallback leaves and prints two figures of
+it: HOLD at 1 us (at VDD at every corner) and how far the supply current moves
+between 5 to 15 us and 15 to 30 us of the first level. It falls from 43 to
+30 nA at tt and from 36 to 24 nA at ss_cold, and reads 16 and 13 nA after the
+next two levels, while at ss_hot and ff_hot, where the operating point
+converges, it moves by 0.16 nA and 0 nA. The fallback's state is the hold-off
+state with its bias nodes still relaxing on leakage, and boost_hold_off, which
+takes the largest level, bounds the quiescent current from above
+(``signoff sim signoff/punbuf.toml hold_off --corner C`` on the bench of this
+change).
+
 Real-number model against the transistors
 -----------------------------------------
 

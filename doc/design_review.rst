@@ -519,3 +519,153 @@ notes and worked cases by hand. It ran nothing. Ten findings came back.
      - minor
      - No bench. The loop bench runs 330 pF for stability.
      - stability at 330 pF; no settling or burst bench.
+
+Review of the economy degeneration and the hold-off forcing
+-----------------------------------------------------------
+
+The bottom mirror's degeneration in economy mode (a MODE port on pb_input) and
+the forced hold-off state change the architecture, so a reviewer who had no
+part in them read the specification and the design notes and worked cases by
+hand, with the kit's resistor model files for rhigh. It ran nothing. Ten
+findings came back. The figures are from the sign-off run named at the head of
+"Sign-off run of commit 984e162" unless a row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - X1
+     - The economy margin at ss_cold with 45 kohm was not reported and could sit
+       within a degree of the limit.
+     - serious
+     - Run: stability reads 47.2 degrees at ss_cold (economy, 100 pF) on the
+       extracted buffer and 54.1 degrees on the schematic. The crossings with
+       rhigh spread against the device corners were not run.
+     - stability at every corner; ``make crossings``, not run.
+   * - X2
+     - The mirror may have little drain-source room in economy mode at the
+       slow corners.
+     - minor
+     - At tt the margin is 60 mV (operating point deck). linearity reads at most
+       0.031 mV at ss_hot and 0.013 mV at ss_cold, with no sign of a mirror in
+       triode. The operating point at ss_hot was not printed.
+     - linearity at every corner.
+   * - X3
+     - Lifting NC in economy mode moves the NMOS pair's hand-over.
+     - minor
+     - linearity at ss_cold reads 0.013 mV in both modes, so no gap opens
+       between the pair regions.
+     - linearity at ss_cold.
+   * - X4
+     - A MODE edge steps the mirror sources by 40 to 57 mV and may fire a
+       boost.
+     - minor
+     - Run: mode_change_glitch reads at most 0.21 mV and mode_change_settle
+       84.6 % (ss_hot).
+     - mode_change_glitch, mode_change_settle at every corner.
+   * - X5
+     - A reference lost while running leaves ABN discharging for milliseconds,
+       and through the diode pull-up the output PMOS drives the column to VDD.
+     - serious
+     - Fixed. Switches on HOLD and HOLDB turn the class-AB control off in
+       pb_input, and GAP has a plain switch to VDD again (design notes,
+       "Hold-off current through the class-AB control").
+     - hold_entry_move, hold_entry_iq at every corner.
+   * - X6
+     - The diode's midpoint is held by leakage only, and the shunt hides it.
+     - minor
+     - The diode is gone with X5's fix. The node that made ss_cold fall back
+       on the extracted buffer was not named.
+     - The sign-off run's notes.
+   * - X7
+     - The 280 uA state that the loop bench's fallback once found was never
+       shown to be false.
+     - minor
+     - Not run. startup ramps VDD and steps a late reference, and reaches the
+       normal state at every corner.
+     - startup; a run from that state's node voltages is open.
+   * - X8
+     - The column is driven, not left floating, in hold-off.
+     - minor
+     - Fixed with X5. The column moves by at most 1.3 mV after the reference
+       goes (tt, on commit 5df38f9 with the hold_entry bench).
+     - hold_entry_move.
+   * - X9
+     - No bench covered start-up from hold-off.
+     - minor
+     - startup has a late reference current, and reads at most 3.54 us
+       (ss_cold).
+     - startup at every corner.
+   * - X10
+     - A weak reference passes HOLD slowly through mid-rail, where the
+       switches and the bias fight.
+     - minor
+     - Not run on this design. The sweep of IREF in V4 predates the change.
+     - No row; an IREF sweep is open.
+
+Review of the hold-off switches in the input stage
+--------------------------------------------------
+
+X5's fix gives pb_input two ports, HOLD and HOLDB, so a third reviewer who had
+no part in it read the specification and the design notes and worked cases by
+hand. It ran nothing, and found no serious case. Seven minor findings came
+back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Y1
+     - The GAN switch and XMA4 turn on near 0.6 V of HOLD, XMA5 and the GAP
+       switch only at the inverter's trip, so for a few tenths of a
+       microsecond XMA1 alone can push the output PMOS to a few times its idle,
+       about 1 to 3 mV at 1 nF and 10 to 30 mV at 100 pF.
+     - minor
+     - No change. hold_entry loads 1 nF only.
+     - hold_entry_move at 1 nF; a 100 pF case is open.
+   * - Y2
+     - In hold-off the column floats and drifts at the leakage balance, which
+       the 90 us reading of hold_entry does not reach.
+     - minor
+     - The datasheet says that the column is left at high impedance without a
+       reference. No long run was made.
+     - hold_entry at every corner (90 us only).
+   * - Y3
+     - No bench covers the reference coming back.
+     - minor
+     - startup steps a late reference current and reads at most 3.54 us. INP
+       moving during hold-off was not run.
+     - startup at every corner.
+   * - Y4
+     - A weak or slowly ramping reference leaves the buffer weakly biased, and
+       HOLD may chatter near its threshold.
+     - minor
+     - Not run on this design.
+     - No row; an IREF sweep is open.
+   * - Y5
+     - Rows near their limits were rerun at tt on the schematic only.
+     - minor
+     - The whole sign-off run on the extracted buffer was made after the change.
+     - Every row; the README's results.
+   * - Y6
+     - A MODE change that interrupts HOLD's pull-down could dump ABN.
+     - minor
+     - mode_change reads as before. HOLD's peak is not printed.
+     - mode_change_settle, mode_change_glitch.
+   * - Y7
+     - XMA5's body must sit on VDD and XMA4 needs a substrate tie within
+       20 um.
+     - minor
+     - LVS matches the schematic, whose XMA5 body is VDD, and layout/rules.py
+       checks LU.b on the whole cell.
+     - LVS; layout/rules.py.

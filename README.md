@@ -143,24 +143,25 @@ panel-level simulation (ports vin, the DAC voltage; mode, 1 = fast; vcol, the
 column; iq, the supply current; the load CLOAD as a parameter, 100 pF to 1 nF).
 It steps the column as a capacitor fed by the class-AB pair through Rc and by
 the boost pair, with the full drive of each boost against column voltage, the
-slope lead, the release after OUT passes INP, the refractory hold, the
-proportional range of each comparator, linear settling at Rc CL, the offset and
-the idle current of each mode. Its parameters come from transistor runs of the
-extracted buffer at one corner: DC sweeps of column current against column
-voltage and against error, and small, grey-level, large and notched steps
-(model/char_dc.sp, model/char_tran.sp). model/characterise.py runs them, writes
-the corner's parameter file, and compares the model with the transistors on the
-full-swing fast-mode rise and fall into 1 nF. It is the command of the model
+slope lead, the release a recovery time after OUT passes INP, one exponential
+tail after the release (the column current is the error over R_TAIL), the
+refractory hold, the proportional range of each comparator, linear settling at
+Rc CL, the offset and the idle current of each mode. Its parameters come from
+transistor runs of the extracted buffer at one corner: DC sweeps of column
+current against column voltage and against error, and small, grey-level, large
+and notched steps (model/char_dc.sp, model/char_tran.sp). model/characterise.py
+runs them, fits R_TAIL on the large steps, writes the corner's parameter file,
+and compares the model with the transistors on the full-swing fast-mode rise
+and fall into 1 nF, which it never fits on. It is the command of the model
 bench, so `signoff run` does this at every corner. model/params_tt.svh is its
 typical-corner output, committed and made by `make params`.
 
-The model does not yet agree with the transistors to the specification's 10 %.
-Its full-swing settling times are 0.2 to 21 % off on the rises and 17 to 52 %
-on the falls, because the burst that brings the column back after the first
-overshoot ends in a different place on the transistors, most of all the
-pull-up burst after a fall (doc/design_notes.rst, "Real-number model against
-the transistors"). model_agreement stands in signoff/pending with four
-recorded attempts.
+The model does not yet agree with the transistors to the specification's 10 %
+at every corner. MODEL_FIGURES About 8 % of the difference lies between the
+transistors' own full swing and the large step the tail is fitted on, and at
+ss_cold the large rise takes one more boost burst than the full swing does
+(doc/design_notes.rst, "Real-number model against the transistors").
+model_agreement stands in signoff/pending with six recorded attempts.
 
 The buffer holds no logic, so there is no logic flow, no logic bench and no
 logic fault; the model's own bench is model/tb_punbuf.sv in Icarus.
