@@ -403,6 +403,15 @@ buffer of the same commit reads -7.91 mV (mean and 3 sigma, low side; sigma
 offset rows read 4.1 to 8.2 mV in the same run. The operating point figures
 above come from an ``op`` deck on the schematic at tt with the input at 0.2 V.
 
+The hold-off switches added and removed devices after that run, which re-deals
+the draws. On commit 2857061, the final circuit, the same 300-sample command
+(``-j 6``) reads offset_eco_low as 8.02 mV (sigma 2.66 mV), under the 9 mV
+target, and the other five rows 4.2 to 8.4 mV. The 30 sign-off samples of
+commit 6e996c7, with the same circuit, read 10.21 mV for offset_eco_low and
+11.10 mV for offset_fast_low, whose 300-sample figure is 8.43 mV. That spread
+between a 30-sample and a 300-sample reading is the one that the design target
+allows for.
+
 linearity_mismatch did not follow. dc_lin on the same commit
 (``signoff sim signoff/punbuf.toml dc_lin --corner tt``) reads 3.24 mV in
 sample 30, the one value of 60 over the 2 mV limit. In that sample the economy
@@ -490,6 +499,23 @@ lowest middle tracks, so that the block keeps pb_comp's height.
 The figures come from ``signoff sim signoff/punbuf.toml hold_off --corner C``,
 with and without ``--schematic``, on commit 49cf610, and from the ramp deck on
 commit a1a5c36 (schematic) and 49cf610 (extracted).
+
+Boost leak when the reference is lost
+-------------------------------------
+
+The sign-off run of commit 6e996c7 read hold_entry_move as 19.85 mV in fast mode
+at ff_hot on the extracted buffer, against 5 mV, and 3.31 mV in economy mode
+there. The other corners read at most 1.76 mV. A print of the same deck shows
+the move 1 to 1.4 us after IREF reaches zero, while HOLD is still under 0.4 V
+and no hold-off switch conducts yet. GBP falls from 3.48 to 3.13 V, so the
+320 um boost PMOS pushes about 60 uA into the column for 0.3 us. As NB and PB
+decay, the pull-up comparator's threshold sinks lose their current before its
+replica does, and at ff_hot the replica wins for a moment. A hold-off inverter
+skewed to trip near the NMOS threshold changed nothing on the schematic (9.74
+against 9.73 mV), since the switches are not yet on (doc/attempts/
+hold_entry_move-1.rst). A stronger pull-up on HOLD, so that the hold-off state
+takes hold at a higher reference current, is the next try. It costs quiescent
+current in both modes, and was not made. The row stands in signoff/pending.
 
 Operating points found by the transient fallback
 ------------------------------------------------

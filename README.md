@@ -82,53 +82,66 @@ plates, exactly at the M5.f limit.
 ## Results
 
 Every figure below is from the extracted netlist of the drawn buffer, from the
-whole `signoff run signoff/punbuf.toml` on the work tree of commit ec23c6e,
-which added the model (the circuit and layout are those of commit 36ca599, and every
-transistor figure is unchanged from that commit's run). doc/datasheet.rst has
-the same figures as a generated table. A range is the spread
-over the bench's DUTs, steps or input levels at that corner. The offset and
-mismatch rows are 30 samples at tt.
+whole `signoff run signoff/punbuf.toml -j 7` on commit 6e996c7, whose circuit and
+layout are those of this commit. doc/datasheet.rst has the same figures as a
+generated table. A range is the spread over the bench's DUTs, steps or input
+levels at that corner. The offset and mismatch rows are 30 samples at tt.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function (error at window end) | 5 mV | 0.07 mV | 0.06 mV | 0.18 mV | 0.27 mV | met |
-| settle_fast_rise | 2.5 us | 1.67 us | 1.86 us | 2.08 us | 1.19 us | met |
-| settle_fast_fall | 2.5 us | 1.36 us | 1.49 us | 1.32 us | 1.63 us | met |
-| settle_eco_rise | 6.0 us | 3.23 us | 3.14 us | 3.43 us | 2.48 us | met |
-| settle_eco_fall | 6.0 us | 2.73 us | 2.38 us | 4.57 us | 3.35 us | met |
-| settle_fast stretch | 1.5 us | 1.67 us | 1.86 us | 2.08 us | 1.63 us | missed |
+| function (error at window end) | 5 mV | 0.07 mV | 0.05 mV | 0.21 mV | 0.26 mV | met |
+| settle_fast_rise | 2.5 us | 0.97 us | 1.52 us | 2.13 us | 1.04 us | met |
+| settle_fast_fall | 2.5 us | 1.07 us | 1.07 us | 1.56 us | 1.16 us | met |
+| settle_eco_rise | 6.0 us | 2.45 us | 2.28 us | 4.15 us | 1.36 us | met |
+| settle_eco_fall | 6.0 us | 1.72 us | 1.56 us | 2.34 us | 2.11 us | met |
+| settle_fast stretch | 1.5 us | 1.07 us | 1.52 us | 2.13 us | 1.16 us | missed |
 | iq_fast (tt only) | 16 uA | 13.72 to 13.96 uA | | | | met |
-| iq_eco (tt only) | 7 uA | 5.77 to 6.10 uA | | | | met |
-| iq_eco stretch | 4 uA | 5.77 to 6.10 uA | | | | missed |
-| linearity | 2 mV | 0.016 mV | 0.29 mV | 0.030 mV | 0.053 mV | met |
-| offset_fast low, mid, high (mean and 3 sigma) | 12 mV | 9.8, 4.9, 7.8 mV | | | | met |
-| offset_eco low, mid, high (mean and 3 sigma) | 12 mV | 12.1, 5.7, 9.1 mV | | | | low missed, pending |
-| stability (phase margin) | 45 deg | 51.2 deg | 48.3 deg | 53.4 deg | 48.6 deg | met |
-| startup | 20 us | 2.10 us | 3.06 us | 3.39 us | 2.00 us | met |
-| settle_steps_fast (our own) | 2.5 us | 1.42 us | 1.53 us | 1.94 us | 1.24 us | met |
-| settle_steps_eco (our own) | 6.0 us | 2.69 us | 2.78 us | 4.31 us | 2.61 us | met |
-| mode_change_settle (our own) | 100 % | 64 % | 66 % | 94 % | 67 % | met |
-| mode_change_glitch (our own) | 50 mV | 0.18 mV | 0.13 mV | 0.21 mV | 0.25 mV | met |
-| boost_hold_off (our own) | 16 uA | 0.16 uA | 5.07 uA | 0.003 uA | 0.025 uA | met |
-| iq_mismatch_fast (our own, every sample) | 16 uA | 14.41 uA | | | | met |
-| iq_mismatch_eco (our own, every sample) | 7 uA | 6.63 uA | | | | met |
-| linearity_mismatch (our own, every sample) | 2 mV | 2.62 mV | | | | missed, pending |
-| model_agreement (rise, fall) | 10 % | 21.2, 20.6 % | 15.5, 40.8 % | 16.4, 52.3 % | 0.2, 16.9 % | missed, pending |
-| model_settle_fast (our own, model's worst) | 2.5 us | 1.31 us | 1.57 us | 2.00 us | 1.35 us | met |
-| params_drift (our own) | 5 % | 0.000 % | | | | met |
-| fault comparator_threshold | caught by iq_fast | | | | | caught |
-| fault boost_width | caught by settle_fast_rise | | | 3.00 us | | caught in our runs |
-| fault boost_width_model | caught by model_settle_fast | | | 2.52 us | | caught in our runs |
+| iq_eco (tt only) | 7 uA | 5.78 to 6.11 uA | | | | met |
+| iq_eco stretch | 4 uA | 5.78 to 6.11 uA | | | | missed |
+| linearity | 2 mV | 0.016 mV | 0.013 mV | 0.031 mV | 0.054 mV | met |
+| offset_fast low, mid, high (mean and 3 sigma) | 12 mV | 11.1, 5.4, 7.8 mV | | | | met |
+| offset_eco low, mid, high (mean and 3 sigma) | 12 mV | 10.2, 4.9, 7.9 mV | | | | met |
+| stability (phase margin) | 45 deg | 50.9 deg | 47.3 deg | 53.0 deg | 48.2 deg | met |
+| startup | 20 us | 2.58 us | 2.22 us | 3.53 us | 2.34 us | met |
+| settle_steps_fast (our own) | 2.5 us | 1.71 us | 1.73 us | 1.99 us | 1.64 us | met |
+| settle_steps_eco (our own) | 6.0 us | 4.01 us | 3.61 us | 3.62 us | 3.26 us | met |
+| overshoot_fast (our own) | 5 mV | 0 mV | 0 mV | 0 mV | 0.002 mV | met |
+| overshoot_eco (our own) | 5 mV | 0 mV | 0 mV | 0 mV | 0.002 mV | met |
+| bursts_fast (our own) | 1 | 3 | 2 | 1 | 2 | missed, pending |
+| bursts_eco (our own) | 1 | 3 | 3 | 1 | 2 | missed, pending |
+| bursts_steps_fast (our own) | 1 | 3 | 3 | 4 | 2 | missed, pending |
+| bursts_steps_eco (our own) | 1 | 3 | 4 | 4 | 4 | missed, pending |
+| mode_change_settle (our own) | 100 % | 56 % | 77 % | 84 % | 45 % | met |
+| mode_change_glitch (our own) | 50 mV | 0.13 mV | 0.15 mV | 0.16 mV | 0.21 mV | met |
+| boost_hold_off (our own) | 16 uA | 0.030 uA | 0.024 uA | 0.006 uA | 0.026 uA | met |
+| hold_entry_move (our own) | 5 mV | 1.31 mV | 1.18 mV | 1.76 mV | 19.85 mV | missed, pending |
+| hold_entry_iq (our own) | 1 uA | 0.004 uA | 0.003 uA | 0.006 uA | 0.024 uA | met |
+| iq_mismatch_fast (our own, every sample) | 16 uA | 14.54 uA | | | | met |
+| iq_mismatch_eco (our own, every sample) | 7 uA | 6.34 uA | | | | met |
+| linearity_mismatch (our own, every sample) | 2 mV | 3.27 mV | | | | missed, pending |
+| model_agreement (rise, fall) | 10 % | 2.8, 9.9 % | 21.1, 4.7 % | 10.7, 4.3 % | 9.3, 10.2 % | missed, pending |
+| model_settle_fast (our own, model's worst) | 2.5 us | 1.18 us | 1.25 us | 1.90 us | 1.28 us | met |
+| params_drift (our own) | 5 % | 2.61 % | | | | met |
+| fault comparator_threshold | caught by iq_fast | 16.82 uA | | | | caught |
+| fault boost_width | caught by settle_fast_rise | 2.62 to 3.69 us over the corners | | 3.69 us | | caught |
+| fault boost_width_model | caught by model_settle_fast | | | 3.59 us | | caught |
 
 The two boost_width entries apply the same patch, which narrows the pull-up
-boost to a quarter. The figures beside them are from `signoff sim` runs of
-settle_fast and of the model bench on a patched copy at ss_hot; CI's run
-repeats them as faults.
+boost to a quarter. The fault figures are those of the same run.
 
-offset_eco_low and linearity_mismatch each have three recorded attempts in
-doc/attempts/. The bottom mirror sets most of both, and a larger one costs more
-phase margin than the buffer has (doc/design_notes.rst, "Economy offset on the
-extracted buffer").
+The offset rows read higher on the 30 sign-off samples than on 300. On commit
+2857061, with the same circuit,
+`signoff sim signoff/punbuf.toml offset --samples 300 -j 6` reads 8.43, 4.16
+and 6.66 mV in fast mode and 8.02, 4.44 and 7.30 mV in economy mode (low, mid
+and high). The design target for offset_eco_low is 9 mV on 300 samples.
+
+offset_eco_low is met since the economy degeneration. linearity_mismatch has
+three recorded attempts in doc/attempts/: the offset step between the PMOS-only
+and NMOS-only regions sets it, and the degeneration does not touch it. The burst
+rows, model_agreement and hold_entry_move stand in signoff/pending with their
+causes and attempts (doc/design_notes.rst, "Relaxation after the taper",
+"Real-number model against the transistors" and "Boost leak when the reference
+is lost").
 
 The drawn configuration (signoff/punbuf_drawn.toml) adds DRC, LVS and
 extraction of the punbuf cell, the function_drawn row at tt, ss_hot and ff_hot,
@@ -157,7 +170,9 @@ bench, so `signoff run` does this at every corner. model/params_tt.svh is its
 typical-corner output, committed and made by `make params`.
 
 The model does not yet agree with the transistors to the specification's 10 %
-at every corner. MODEL_FIGURES About 8 % of the difference lies between the
+at every corner. On the sign-off run of commit 6e996c7 it is 2.8 and 9.9 % off at
+tt (rise and fall), 21.1 and 4.7 % at ss_cold, 10.7 and 4.3 % at ss_hot and
+9.3 and 10.2 % at ff_hot. About 8 % of the difference lies between the
 transistors' own full swing and the large step the tail is fitted on, and at
 ss_cold the large rise takes one more boost burst than the full swing does
 (doc/design_notes.rst, "Real-number model against the transistors").
@@ -196,67 +211,24 @@ phase margin is 45.2 degrees (ss, 3.0 V, 85 C, bcs passives).
 
 ### CI time
 
-CI took 38 to 41 minutes on 8 cores while the model bench ran its four columns in
-one 84 us transient, about six minutes a corner alone and ten in CI. That bench runs
-eight times, at the four corners and again under the boost_width_model fault. It now
-runs the DC deck and one transient deck a column, each stopped after its last measured
-window, two decks at a time, so that the fault's four corners use the eight cores
-and no more.
+The slowest parts of CI are the model bench, which runs eight times (the four
+corners and again under the boost_width_model fault), the idle bench with its 30
+mismatch samples, and the function bench, whose runs take about five minutes
+each. The model bench runs the DC deck and one transient deck a column, each
+stopped after its last measured window, two decks at a time, about two minutes a
+corner. The idle and hold_off benches hold their time step to 200 ns in their
+quiet levels, which halves an idle run (36 against 86 s at tt, the same figures
+to the last printed digit).
 
-| model bench, signoff sim at one corner | tt | ss_hot |
-|---|---|---|
-| one 84 us deck of four columns, then the DC deck | 375 s | 403 s |
-| one deck a column and the DC deck, two at a time | 98 s | 118 s |
+The sign-off run that the results above come from took these times on 8 cores,
+with a `make datasheet` of two cores beside it for most of the run:
 
-A column alone takes other time steps than four together, so the parameters move a
-little. params_drift reads 2.5 % at tt against model/params_tt.svh (KNEE_DOWN_FAST,
-from the slopes of two loads), where it read 0 before. The rise's t_model at tt went
-from 1.313 to 1.290 us and its err_pct from 21.2 to 22.7 %, and every other model
-figure at tt and ss_hot moved by under 0.8 %. The step stays at 5 ns because the lags
-of a few nanoseconds follow it (T_WIND_DOWN_FAST moves by a quarter at 2.5 ns).
-
-We timed every stage of `make test` but the two signoff runs whole, on the extracted
-buffer of commit cd1edff with the model change, while other work shared the machine.
-Each bench ran alone at tt (`signoff sim signoff/punbuf.toml BENCH --corner tt -j 1`,
-two benches at a time), and the mismatch benches with `--samples 2` and `--samples 0`.
-
-| stage | time |
+| stage of `signoff run signoff/punbuf.toml -j 7` on commit 6e996c7 | time |
 |---|---|
-| `python3 -m pytest -q tests` | 80 s |
-| `make model-test` | 64 s |
-| `make -B layout` and layout/rules.py | 5 s |
-| DRC, LVS and extraction of signoff/punbuf_drawn.toml | 25 s |
-| `signoff run signoff/punbuf.toml` and `signoff run signoff/punbuf_drawn.toml` | not run whole; about 140 core-minutes of simulation, estimated below |
+| spec, every bench at its corners and samples | 872 s |
+| faults, the three planted faults | 270 s |
 
-The runs a bench makes in CI follow from its rows: four corners unless a row names
-fewer, 30 mismatch samples at tt where a row has samples, and the faults' reruns.
-
-| bench | one run at tt | runs in CI | core-minutes |
-|---|---|---|---|
-| idle | 66 s | 32 (tt, 30 samples, comparator_threshold) | 35 |
-| function | 250 s | 7 (4 corners, 3 more in punbuf_drawn) | 29 |
-| model | 98 s on two cores | 8 (4 corners, boost_width_model) | 24 (48 before) |
-| settle_steps_eco | 178 s | 4 | 12 |
-| dc_lin | 13 s, 15 s a sample | 34 (4 corners, 30 samples) | 9 |
-| mode_change | 124 s | 4 | 8 |
-| settle_steps_fast | 101 s | 4 | 7 |
-| loop | 83 s for its six loads and modes | 4 | 6 |
-| startup | 60 s | 4 | 4 |
-| offset | 5 s a sample | 30 | 3 |
-| hold_off | 33 s | 4 | 2 |
-| settle_fast | 14 s | 8 (4 corners, boost_width) | 2 |
-| settle_eco | 23 s | 4 | 2 |
-
-The whole is an estimate made from these tt timings, not a measurement. The
-simulations add up to about 140 core-minutes (165 before the model change), or 18
-minutes on 8 cores if they packed perfectly. CI has taken about twice that figure,
-because the other corners run slower than tt and the longest runs make a tail in
-which few cores are busy. The boost_width_model fault reruns the model bench at four
-corners at once, so its time falls from about ten minutes to about two. If the
-model's four runs in the bench phase also made its tail, as the longest runs there,
-CI should now take about 25 minutes, and otherwise about 33. The idle bench's 30
-samples and the function bench are next: idle is a quarter of the simulation time,
-and a function run, at about four minutes, is now the longest single run.
+The whole of CI on a fresh clone of this design has not been timed yet.
 
 ## Tools
 
