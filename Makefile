@@ -39,7 +39,10 @@ $(eval $(call model_run,sloped,tests/cases/model/sloped.svh,bounds))
 $(eval $(call model_run,slew,tests/cases/model/slew.svh,slew))
 $(eval $(call model_run,exponential,tests/cases/model/exponential.svh,exponential))
 
-KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules under fixed names in the
+# temporary folder, so builds that run side by side (the faults) each get their own.
+KLAYOUT_TMP = $(CURDIR)/build/tmp
+KLAYOUT = mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUT_SCRIPTS = $(filter-out layout/rules.py,$(wildcard layout/*.py))
 
 .PHONY: layout blocks
