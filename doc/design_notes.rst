@@ -621,6 +621,18 @@ ss_hot (``signoff sim signoff/punbuf.toml model --corner ss_hot -j 2``) the
 notes name both modes, and model_settle_fast reads 3.59 us against 2.5 us, with
 the transistors at 3.69 us.
 
+Fault builds lost to the kit's temporary files
+----------------------------------------------
+
+CI on a fresh clone of commit 7355cbf stopped in the faults stage: the builds of
+boost_width and boost_width_model, which signoff runs side by side, failed in
+KLayout with "No such file or directory: '/tmp/via_stack_code_pre.py'". The
+kit's PCell library writes each preprocessed PCell module to the temporary
+folder under a fixed name, loads it and deletes it, so two builds at once delete
+each other's files. The Makefile now gives every KLayout run the folder
+build/tmp of its own tree as TMPDIR, and each fault is built in a copy of its
+own.
+
 Correction burst after a full swing into 1 nF
 ---------------------------------------------
 

@@ -228,7 +228,19 @@ with a `make datasheet` of two cores beside it for most of the run:
 | spec, every bench at its corners and samples | 872 s |
 | faults, the three planted faults | 270 s |
 
-The whole of CI on a fresh clone of this design has not been timed yet.
+`bash .ci/run` on a fresh clone of commit 207eeef, with an empty HOME and the
+machine otherwise idle, passed in 1346 s (22.4 minutes) on 8 cores:
+
+| stage of that CI run | time |
+|---|---|
+| apt, pip, `python3 -m pytest -q tests` | under 2 minutes, pytest 88 s |
+| `make model-test`, `make -B layout`, layout/rules.py | about 1 minute |
+| `signoff run signoff/punbuf.toml`: spec | 708 s |
+| `signoff run signoff/punbuf.toml`: faults | 266 s |
+| `signoff run signoff/punbuf_drawn.toml`: DRC, LVS, extraction, spec, faults | about 230 s |
+
+A run of CI on commit 7355cbf had stopped in the faults stage after 909 s
+(doc/design_notes.rst, "Fault builds lost to the kit's temporary files").
 
 ## Tools
 
