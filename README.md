@@ -233,11 +233,10 @@ machine otherwise idle, passed in 1346 s (22.4 minutes) on 8 cores:
 
 | stage of that CI run | time |
 |---|---|
-| apt, pip, `python3 -m pytest -q tests` | under 2 minutes, pytest 88 s |
-| `make model-test`, `make -B layout`, layout/rules.py | about 1 minute |
 | `signoff run signoff/punbuf.toml`: spec | 708 s |
 | `signoff run signoff/punbuf.toml`: faults | 266 s |
-| `signoff run signoff/punbuf_drawn.toml`: DRC, LVS, extraction, spec, faults | about 230 s |
+| `signoff run signoff/punbuf_drawn.toml`: DRC, LVS, extraction, spec, faults | 5, 1, 1, 214 and 4 s |
+| the rest: apt, pip, `python3 -m pytest -q tests` (88 s), `make model-test`, `make -B layout`, layout/rules.py, start-up of each run | about 150 s |
 
 A run of CI on commit 7355cbf had stopped in the faults stage after 909 s
 (doc/design_notes.rst, "Fault builds lost to the kit's temporary files").
