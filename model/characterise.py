@@ -514,17 +514,21 @@ TAIL_TOLERANCE = 0.002
 TAIL_TRIES = 8
 
 
-def model_large_steps(params, folder, mode, vdd):
-    """Settling of the model on the large rise and fall of model/char_tran.sp, by direction."""
+def model_swing(params, folder, mode, low, high, name):
+    """Settling of the model on a rise from low to high and the fall back, a window each."""
     window = WINDOW[mode]
-    low, high = 0.5, vdd - 0.5
     corners = [(0.0, low), (window, low), (window + EDGE, high), (2 * window, high),
                (2 * window + EDGE, low)]
     times, columns, _ = run_model(params, folder, corners, 3 * window, mode=int(mode == "fast"),
-                                  name=f"model_large_{mode}")
-    return {direction: measure.settling_time(times, columns, start + EDGE / 2,
-                                             start + window - EDGE, BAND)
-            for direction, start in (("up", window), ("down", 2 * window))}
+                                  name=name)
+    return [measure.settling_time(times, columns, start + EDGE / 2, start + window - EDGE, BAND)
+            for start in (window, 2 * window)]
+
+
+def model_large_steps(params, folder, mode, vdd):
+    """Settling of the model on the large rise and fall of model/char_tran.sp, by direction."""
+    up, down = model_swing(params, folder, mode, 0.5, vdd - 0.5, f"model_large_{mode}")
+    return {"up": up, "down": down}
 
 
 def next_tail(tries, wanted):
@@ -565,16 +569,8 @@ def fit_tails(path, corner, vdd, modes, folder):
 
 def model_settling(params, folder, vdd):
     """Fast-mode settling of the model on the full-swing rise and fall into 1 nF."""
-    window = WINDOW["fast"]
-    top = vdd - 0.2
-    corners = [(0.0, 0.2), (window, 0.2), (window + EDGE, top), (2 * window, top),
-               (2 * window + EDGE, 0.2)]
-    times, columns, _ = run_model(params, folder, corners, 3 * window, name="model_full_swing")
-    settling = {}
-    for direction, start in (("rise", window), ("fall", 2 * window)):
-        settling[direction] = measure.settling_time(times, columns, start + EDGE / 2,
-                                                    start + window - 10e-9, BAND)
-    return settling
+    rise, fall = model_swing(params, folder, "fast", 0.2, vdd - 0.2, "model_full_swing")
+    return {"rise": rise, "fall": fall}
 
 
 # ---- main
