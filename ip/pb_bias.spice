@@ -33,8 +33,9 @@ XMC3 NC NC NCD1 VSS sg13_hv_nmos w=0.6u l=8u
 XMC4 NCD1 NC NCD2 VSS sg13_hv_nmos w=0.6u l=8u
 XMC5 NCD2 NC NCD3 VSS sg13_hv_nmos w=0.6u l=8u
 XMC6 NCD3 NC NCD4 VSS sg13_hv_nmos w=0.6u l=8u
-* In economy mode two more devices lift NC by about 70 mV, the mirror degeneration's drop in
-* pb_input, so the mirror keeps its drain-source margin. XMKC shorts them in fast mode.
+* In economy mode two more devices lift NC by about 90 mV at tt, so the bottom mirror keeps its
+* drain-source margin above the 40 mV across its degeneration in pb_input (Z1 at 0.35 V against
+* 0.28 V without them). XMKC shorts them in fast mode.
 XMC7 NCD4 NC NCD5 VSS sg13_hv_nmos w=0.6u l=8u
 XMC8 NCD5 NC VSS VSS sg13_hv_nmos w=0.6u l=8u
 XMKC NCD4 MODE VSS VSS sg13_hv_nmos w=1u l=0.45u
