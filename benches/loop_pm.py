@@ -1,6 +1,6 @@
 """Phase margin and unity-gain frequency of the loop bench, one pair a DUT.
 
-The loop deck writes, for each DUT, the loop gain T = -V(OUT)/V(INN) as three columns:
+The loop deck writes, for each DUT (its input level in the file name), the loop gain T = -V(OUT)/V(INN) as three columns:
 frequency in Hz, real part, imaginary part. The margin is the smallest of those at every
 downward 0 dB crossing, so a loop gain that comes back above 0 dB cannot hide a worse one.
 The phase is unwrapped along the sweep from its lowest frequency, whose
@@ -21,7 +21,9 @@ import numpy as np
 
 from wrdata import read_columns
 
-GAINS = ("loop_low.txt", "loop_mid.txt", "loop_high.txt")
+# 0.2 V, VDD/2 and VDD-0.2 V, then the NMOS pair's turn-on from 1.00 to 1.40 V
+TURN_ON_MV = range(1000, 1401, 50)
+GAINS = ("loop_low.txt", "loop_mid.txt", "loop_high.txt") + tuple(f"loop_{level}.txt" for level in TURN_ON_MV)
 MINIMUM_POINTS = 3
 LOWEST_START_DEG = -135.0
 

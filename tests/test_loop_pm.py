@@ -159,34 +159,43 @@ def test_bad_gain_file_is_refused(tmp_path, text):
 # the script as signoff runs it
 
 def test_script_prints_each_dut_in_order(tmp_path):
-    poles = {"loop_low.txt": 1e6, "loop_mid.txt": 3e6, "loop_high.txt": 3e5}
-    for name, pole2 in poles.items():
+    # a second pole that falls with each level, so the margins must come out falling too
+    assert len(loop_pm.GAINS) == 12
+    poles = np.logspace(7, 5, len(loop_pm.GAINS))
+    for name, pole2 in zip(loop_pm.GAINS, poles):
         write_gain(tmp_path / name, FREQUENCIES, two_pole(FREQUENCIES, 1e4, 100.0, pole2))
 
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["pm", "ugf_mhz"] * 3
+    assert [line.split(" = ")[0] for line in lines] == ["pm", "ugf_mhz"] * len(loop_pm.GAINS)
     margins = [float(line.split(" = ")[1]) for line in lines[0::2]]
-    # a later second pole leaves more margin
-    assert margins[2] < margins[0] < margins[1]
+    assert margins == sorted(margins, reverse=True)
+    assert margins[0] > margins[-1] + 20
+
+
+def test_script_covers_the_turn_on_levels():
+    assert loop_pm.GAINS[:3] == ("loop_low.txt", "loop_mid.txt", "loop_high.txt")
+    assert loop_pm.GAINS[3:] == tuple(f"loop_{level}.txt" for level in range(1000, 1401, 50))
 
 
 @pytest.mark.parametrize("damage", ["empty", "missing", "garbled"])
-def test_script_fails_on_bad_high_file(tmp_path, damage):
-    for name in ("loop_low.txt", "loop_mid.txt"):
-        write_gain(tmp_path / name, FREQUENCIES, two_pole(FREQUENCIES, 1e4, 100.0, 1e6))
-    high = tmp_path / "loop_high.txt"
+@pytest.mark.parametrize("victim", ["loop_high.txt", "loop_1200.txt"])
+def test_script_fails_on_a_bad_file(tmp_path, damage, victim):
+    for name in loop_pm.GAINS:
+        if name != victim:
+            write_gain(tmp_path / name, FREQUENCIES, two_pole(FREQUENCIES, 1e4, 100.0, 1e6))
+    bad = tmp_path / victim
     if damage == "empty":
-        high.write_text("")
+        bad.write_text("")
     elif damage == "garbled":
-        write_gain(high, FREQUENCIES, two_pole(FREQUENCIES, 1e4, 100.0, 1e6))
-        high.write_text(high.read_text().replace("\n", " 0.5\n", 1))
+        write_gain(bad, FREQUENCIES, two_pole(FREQUENCIES, 1e4, 100.0, 1e6))
+        bad.write_text(bad.read_text().replace("\n", " 0.5\n", 1))
 
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "pm" not in result.stdout
-    assert "loop_high.txt" in result.stderr
+    assert victim in result.stderr
 
 
 def test_script_fails_without_its_folder():
