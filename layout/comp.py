@@ -4,7 +4,8 @@ from collections import defaultdict
 from parts import GATE_TAB, Drawing, box, snap, um
 
 RAIL = 1.5
-HEIGHT = 63.88
+# pb_input's height, so that the two blocks' rails line up
+HEIGHT = 65.08
 PITCH = 0.6
 TAB_GAP = 1.2
 LANE_GAP = 1.4

@@ -21,12 +21,15 @@ DEGENERATION_WIDTH = 2 * 0.6 + 6 * RES_PITCH + CENTRE_GAP + 0.9
 # rows, from the outer edge inwards. Nets that share a lane never overlap in y.
 # Bias and supply nets run between X1 and X2, Z1 and Z2, and GAP and GAN. Each of
 # these pairs then couples by 3.1 fF at most in extraction, against 9 to 15 fF side by side.
+# An empty lane or track ("" or []) keeps W1, the bottom mirror's gate, and Y1, which
+# follows it through the floating source, off the quiet nets beside them. Their wiring
+# capacitance sets the phase-margin dip where the NMOS pair turns on.
 LEFT_LANES = [["INN"], ["INP"], ["NB", "PB"], ["X1"], ["TN", "TP"], ["X2"], ["VSS", "VDD"]]
-RIGHT_LANES = [["Z1"], ["ABN"], ["Z2"], ["ABP"], ["W1"], ["NC", "PC"]]
+RIGHT_LANES = [["Z1"], ["ABN"], ["Z2"], ["ABP"], [], ["W1"], [], ["NC", "PC"]]
 
 # Metal2 tracks between the control rows, bottom to top
-MIDDLE = ["INP", "INN", "NB", "Z1", "NC", "Z2", "GAN", "ABN",
-          "W1", "Y1", "PC", "GAP", "X2", "ABP", "X1", "PB"]
+MIDDLE = ["INP", "INN", "NB", "Z1", "NC", "Z2", "GAN", "ABN", "",
+          "W1", "Y1", "", "PC", "GAP", "X2", "ABP", "X1", "PB"]
 PORTS = ["INP", "INN", "NB", "PB", "NC", "PC", "GAP", "GAN"]
 
 # The hold-off nets share the two lowest middle tracks with the INP and INN port stubs,
@@ -195,7 +198,7 @@ def draw_input(cell, origin=(0.0, 0.0)):
     ptap_y = npair_top + 0.9
     ncontrol_y = ptap_y + 1.7
     ncontrol_top = upright(nmos_control, x0, ncontrol_y, LANE_GAP)
-    middle = {net: ncontrol_top + 0.7 + PITCH * i for i, net in enumerate(MIDDLE)}
+    middle = {net: ncontrol_top + 0.7 + PITCH * i for i, net in enumerate(MIDDLE) if net}
     pcontrol_y = middle[MIDDLE[-1]] + 0.8
     pcontrol_x = m["XMA3"].activ.right + 2 * GATE_TAB + 1.0
     pcontrol_top = upright(pmos_control, pcontrol_x, pcontrol_y, LANE_GAP)

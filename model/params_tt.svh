@@ -6,51 +6,51 @@
 `PB_TABLE_SIZE(65, 31)
 
 // fast mode
-`PB_POSITIVE(R_LIN_FAST, 647.698)  // ohm, small-step time constant over 1 nF
+`PB_POSITIVE(R_LIN_FAST, 647.695)  // ohm, small-step time constant over 1 nF
 `PB_POSITIVE(R_DC_FAST, 798.63)  // ohm, slope of column current against error
-`PB_TIME(T_LOOP_UP_FAST, 2.90324e-08)  // s, input stage response to a small step up
-`PB_TIME(T_LOOP_DOWN_FAST, 2.89789e-08)  // s, the same for a step down
-`PB_TIME(T_REC_UP_FAST, 4.01358e-08)  // s, OUT passing INP to the rising boost's release
-`PB_TIME(T_REC_DOWN_FAST, 3.79218e-08)  // s, the same for the falling boost
-`PB_POSITIVE(R_TAIL_UP_FAST, 139.034)  // ohm, error over column current after a rising release
-`PB_POSITIVE(R_TAIL_DOWN_FAST, 183.962)  // ohm, the same after a falling release
-`PB_TIME(T_HOLD_UP_FAST, 9.18633e-07)  // s, falling release to the rising boost firing
-`PB_TIME(T_HOLD_DOWN_FAST, 7.78139e-07)  // s, rising release to the falling boost firing
-`PB_TIME(T_BOOST_UP_FAST, 3.02046e-09)  // s, lag of the rising boost behind its DC current
-`PB_TIME(T_BOOST_DOWN_FAST, 1.34968e-09)  // s, the same for the falling boost
-`PB_TIME(T_WIND_UP_FAST, 1.3814e-08)  // s, lag of OUT - COL in the rising burst after a hold
+`PB_TIME(T_LOOP_UP_FAST, 2.84702e-08)  // s, input stage response to a small step up
+`PB_TIME(T_LOOP_DOWN_FAST, 2.82162e-08)  // s, the same for a step down
+`PB_TIME(T_REC_UP_FAST, 3.96883e-08)  // s, OUT passing INP to the rising boost's release
+`PB_TIME(T_REC_DOWN_FAST, 3.79544e-08)  // s, the same for the falling boost
+`PB_POSITIVE(R_TAIL_UP_FAST, 140.243)  // ohm, error over column current after a rising release
+`PB_POSITIVE(R_TAIL_DOWN_FAST, 183.877)  // ohm, the same after a falling release
+`PB_TIME(T_HOLD_UP_FAST, 9.17801e-07)  // s, falling release to the rising boost firing
+`PB_TIME(T_HOLD_DOWN_FAST, 7.75166e-07)  // s, rising release to the falling boost firing
+`PB_TIME(T_BOOST_UP_FAST, 3.25322e-09)  // s, lag of the rising boost behind its DC current
+`PB_TIME(T_BOOST_DOWN_FAST, 1.35934e-09)  // s, the same for the falling boost
+`PB_TIME(T_WIND_UP_FAST, 1.39892e-08)  // s, lag of OUT - COL in the rising burst after a hold
 `PB_TIME(T_WIND_DOWN_FAST, 1e-09)  // s, the same in the falling burst
-`PB_VALUE(C_LEAD_UP_FAST, 1.98683e-09)  // F, slope lead of the rising boost
-`PB_VALUE(C_LEAD_DOWN_FAST, 7.2995e-10)  // F, slope lead of the falling boost
-`PB_VALUE(KNEE_UP_FAST, 3.18484e+06)  // V/s, column slope where the rising lead begins
-`PB_VALUE(KNEE_DOWN_FAST, 2.54926e+06)  // V/s, the same for the falling lead
-`PB_VALUE(V_ON_UP_FAST, 0.732767)  // V, column swing before the rising lead takes hold
-`PB_VALUE(V_ON_DOWN_FAST, 0.841195)  // V, the same for the falling lead
-`PB_VALUE(VOS_FAST, -2.23644e-05)  // V, COL minus INP at VDD/2
+`PB_VALUE(C_LEAD_UP_FAST, 1.97264e-09)  // F, slope lead of the rising boost
+`PB_VALUE(C_LEAD_DOWN_FAST, 7.33912e-10)  // F, slope lead of the falling boost
+`PB_VALUE(KNEE_UP_FAST, 3.17344e+06)  // V/s, column slope where the rising lead begins
+`PB_VALUE(KNEE_DOWN_FAST, 2.55598e+06)  // V/s, the same for the falling lead
+`PB_VALUE(V_ON_UP_FAST, 0.734226)  // V, column swing before the rising lead takes hold
+`PB_VALUE(V_ON_DOWN_FAST, 0.838592)  // V, the same for the falling lead
+`PB_VALUE(VOS_FAST, -2.23649e-05)  // V, COL minus INP at VDD/2
 `PB_POSITIVE(IQ_FAST, 1.37138e-05)  // A, idle supply current at VDD/2
 
 // eco mode
-`PB_POSITIVE(R_LIN_ECO, 1131.56)  // ohm, small-step time constant over 1 nF
+`PB_POSITIVE(R_LIN_ECO, 1131.44)  // ohm, small-step time constant over 1 nF
 `PB_POSITIVE(R_DC_ECO, 1667.04)  // ohm, slope of column current against error
-`PB_TIME(T_LOOP_UP_ECO, 5.15831e-08)  // s, input stage response to a small step up
-`PB_TIME(T_LOOP_DOWN_ECO, 5.33873e-08)  // s, the same for a step down
-`PB_TIME(T_REC_UP_ECO, 9.3997e-08)  // s, OUT passing INP to the rising boost's release
-`PB_TIME(T_REC_DOWN_ECO, 8.05607e-08)  // s, the same for the falling boost
-`PB_POSITIVE(R_TAIL_UP_ECO, 335.658)  // ohm, error over column current after a rising release
-`PB_POSITIVE(R_TAIL_DOWN_ECO, 235.89)  // ohm, the same after a falling release
-`PB_TIME(T_HOLD_UP_ECO, 2.23536e-06)  // s, falling release to the rising boost firing
-`PB_TIME(T_HOLD_DOWN_ECO, 1.81262e-06)  // s, rising release to the falling boost firing
-`PB_TIME(T_BOOST_UP_ECO, 4.26264e-09)  // s, lag of the rising boost behind its DC current
-`PB_TIME(T_BOOST_DOWN_ECO, 2.12811e-09)  // s, the same for the falling boost
-`PB_TIME(T_WIND_UP_ECO, 2.2141e-08)  // s, lag of OUT - COL in the rising burst after a hold
+`PB_TIME(T_LOOP_UP_ECO, 5.05659e-08)  // s, input stage response to a small step up
+`PB_TIME(T_LOOP_DOWN_ECO, 5.17485e-08)  // s, the same for a step down
+`PB_TIME(T_REC_UP_ECO, 9.25455e-08)  // s, OUT passing INP to the rising boost's release
+`PB_TIME(T_REC_DOWN_ECO, 8.05462e-08)  // s, the same for the falling boost
+`PB_POSITIVE(R_TAIL_UP_ECO, 262.721)  // ohm, error over column current after a rising release
+`PB_POSITIVE(R_TAIL_DOWN_ECO, 236.163)  // ohm, the same after a falling release
+`PB_TIME(T_HOLD_UP_ECO, 2.23326e-06)  // s, falling release to the rising boost firing
+`PB_TIME(T_HOLD_DOWN_ECO, 1.78799e-06)  // s, rising release to the falling boost firing
+`PB_TIME(T_BOOST_UP_ECO, 4.3844e-09)  // s, lag of the rising boost behind its DC current
+`PB_TIME(T_BOOST_DOWN_ECO, 2.10892e-09)  // s, the same for the falling boost
+`PB_TIME(T_WIND_UP_ECO, 2.29544e-08)  // s, lag of OUT - COL in the rising burst after a hold
 `PB_TIME(T_WIND_DOWN_ECO, 1e-09)  // s, the same in the falling burst
-`PB_VALUE(C_LEAD_UP_ECO, 2.00806e-09)  // F, slope lead of the rising boost
-`PB_VALUE(C_LEAD_DOWN_ECO, 6.94943e-10)  // F, slope lead of the falling boost
-`PB_VALUE(KNEE_UP_ECO, 953942)  // V/s, column slope where the rising lead begins
-`PB_VALUE(KNEE_DOWN_ECO, 865410)  // V/s, the same for the falling lead
-`PB_VALUE(V_ON_UP_ECO, 0.761014)  // V, column swing before the rising lead takes hold
-`PB_VALUE(V_ON_DOWN_ECO, 0.910866)  // V, the same for the falling lead
-`PB_VALUE(VOS_ECO, -1.14205e-05)  // V, COL minus INP at VDD/2
+`PB_VALUE(C_LEAD_UP_ECO, 2.00909e-09)  // F, slope lead of the rising boost
+`PB_VALUE(C_LEAD_DOWN_ECO, 6.94227e-10)  // F, slope lead of the falling boost
+`PB_VALUE(KNEE_UP_ECO, 950878)  // V/s, column slope where the rising lead begins
+`PB_VALUE(KNEE_DOWN_ECO, 857369)  // V/s, the same for the falling lead
+`PB_VALUE(V_ON_UP_ECO, 0.761335)  // V, column swing before the rising lead takes hold
+`PB_VALUE(V_ON_DOWN_ECO, 0.910798)  // V, the same for the falling lead
+`PB_VALUE(VOS_ECO, -1.14215e-05)  // V, COL minus INP at VDD/2
 `PB_POSITIVE(IQ_ECO, 5.8407e-06)  // A, idle supply current at VDD/2
 
 // full drive up, fast mode: column V, column A, class-AB A
@@ -140,7 +140,7 @@
 `PB_DRIVE(DOWN_FAST, 16, 0.85, 0.00559411, 0.000494639)
 `PB_DRIVE(DOWN_FAST, 17, 0.9, 0.00564019, 0.000507981)
 `PB_DRIVE(DOWN_FAST, 18, 0.95, 0.0056829, 0.000520013)
-`PB_DRIVE(DOWN_FAST, 19, 1, 0.00572282, 0.000530927)
+`PB_DRIVE(DOWN_FAST, 19, 1, 0.00572282, 0.000530928)
 `PB_DRIVE(DOWN_FAST, 20, 1.05, 0.00576038, 0.00054091)
 `PB_DRIVE(DOWN_FAST, 21, 1.1, 0.00579599, 0.000550133)
 `PB_DRIVE(DOWN_FAST, 22, 1.15, 0.00582994, 0.000558749)
@@ -183,7 +183,7 @@
 `PB_DRIVE(DOWN_FAST, 59, 3, 0.00770089, 0.000764997)
 `PB_DRIVE(DOWN_FAST, 60, 3.05, 0.00773191, 0.000764872)
 `PB_DRIVE(DOWN_FAST, 61, 3.1, 0.00776374, 0.000764842)
-`PB_DRIVE(DOWN_FAST, 62, 3.15, 0.00779648, 0.000764902)
+`PB_DRIVE(DOWN_FAST, 62, 3.15, 0.00779648, 0.000764903)
 `PB_DRIVE(DOWN_FAST, 63, 3.2, 0.00783021, 0.000765049)
 `PB_DRIVE(DOWN_FAST, 64, 3.25, 0.00786503, 0.000765278)
 
@@ -195,7 +195,7 @@
 `PB_DRIVE(UP_ECO, 4, 0.25, 0.00815701, 0.000780895)
 `PB_DRIVE(UP_ECO, 5, 0.3, 0.00814785, 0.000779781)
 `PB_DRIVE(UP_ECO, 6, 0.35, 0.00813864, 0.000778621)
-`PB_DRIVE(UP_ECO, 7, 0.4, 0.00812936, 0.000777408)
+`PB_DRIVE(UP_ECO, 7, 0.4, 0.00812937, 0.000777408)
 `PB_DRIVE(UP_ECO, 8, 0.45, 0.00812, 0.000776137)
 `PB_DRIVE(UP_ECO, 9, 0.5, 0.00811053, 0.0007748)
 `PB_DRIVE(UP_ECO, 10, 0.55, 0.00810094, 0.000773387)
@@ -281,7 +281,7 @@
 `PB_DRIVE(DOWN_ECO, 23, 1.2, 0.00393137, 0.000379503)
 `PB_DRIVE(DOWN_ECO, 24, 1.25, 0.00395645, 0.000384461)
 `PB_DRIVE(DOWN_ECO, 25, 1.3, 0.0039808, 0.000388909)
-`PB_DRIVE(DOWN_ECO, 26, 1.35, 0.00400454, 0.000392927)
+`PB_DRIVE(DOWN_ECO, 26, 1.35, 0.00400455, 0.000392927)
 `PB_DRIVE(DOWN_ECO, 27, 1.4, 0.00402783, 0.000396592)
 `PB_DRIVE(DOWN_ECO, 28, 1.45, 0.00405095, 0.00039998)
 `PB_DRIVE(DOWN_ECO, 29, 1.5, 0.00407474, 0.000403211)
@@ -310,22 +310,22 @@
 `PB_DRIVE(DOWN_ECO, 52, 2.65, 0.00509574, 0.000501084)
 `PB_DRIVE(DOWN_ECO, 53, 2.7, 0.00511857, 0.000502877)
 `PB_DRIVE(DOWN_ECO, 54, 2.75, 0.00514167, 0.000504656)
-`PB_DRIVE(DOWN_ECO, 55, 2.8, 0.0051651, 0.000506422)
+`PB_DRIVE(DOWN_ECO, 55, 2.8, 0.0051651, 0.000506423)
 `PB_DRIVE(DOWN_ECO, 56, 2.85, 0.00518888, 0.000508179)
 `PB_DRIVE(DOWN_ECO, 57, 2.9, 0.00521307, 0.000509925)
 `PB_DRIVE(DOWN_ECO, 58, 2.95, 0.00523772, 0.000511663)
 `PB_DRIVE(DOWN_ECO, 59, 3, 0.00526288, 0.000513395)
 `PB_DRIVE(DOWN_ECO, 60, 3.05, 0.00528862, 0.000515121)
-`PB_DRIVE(DOWN_ECO, 61, 3.1, 0.00531498, 0.000516842)
+`PB_DRIVE(DOWN_ECO, 61, 3.1, 0.00531498, 0.000516843)
 `PB_DRIVE(DOWN_ECO, 62, 3.15, 0.00534204, 0.000518562)
 `PB_DRIVE(DOWN_ECO, 63, 3.2, 0.00536986, 0.00052028)
 `PB_DRIVE(DOWN_ECO, 64, 3.25, 0.00539851, 0.000521998)
 
 // proportional boost up, fast mode: error V, boost A
-`PB_BOOST(UP_FAST, 0, 0, 6.32705e-10)
-`PB_BOOST(UP_FAST, 1, 0.0025, 5.14801e-10)
-`PB_BOOST(UP_FAST, 2, 0.005, 2.65757e-09)
-`PB_BOOST(UP_FAST, 3, 0.0075, 1.06128e-08)
+`PB_BOOST(UP_FAST, 0, 0, 6.32135e-10)
+`PB_BOOST(UP_FAST, 1, 0.0025, 5.14233e-10)
+`PB_BOOST(UP_FAST, 2, 0.005, 2.65699e-09)
+`PB_BOOST(UP_FAST, 3, 0.0075, 1.06122e-08)
 `PB_BOOST(UP_FAST, 4, 0.01, 1.61812e-05)
 `PB_BOOST(UP_FAST, 5, 0.0125, 5.41524e-05)
 `PB_BOOST(UP_FAST, 6, 0.015, 9.15715e-05)
@@ -347,7 +347,7 @@
 `PB_BOOST(UP_FAST, 22, 0.055, 0.000643461)
 `PB_BOOST(UP_FAST, 23, 0.0575, 0.000676107)
 `PB_BOOST(UP_FAST, 24, 0.06, 0.000708608)
-`PB_BOOST(UP_FAST, 25, 0.0625, 0.000740972)
+`PB_BOOST(UP_FAST, 25, 0.0625, 0.000740971)
 `PB_BOOST(UP_FAST, 26, 0.065, 0.000773206)
 `PB_BOOST(UP_FAST, 27, 0.0675, 0.000805314)
 `PB_BOOST(UP_FAST, 28, 0.07, 0.000837303)
@@ -357,8 +357,8 @@
 // proportional boost down, fast mode: error V, boost A
 `PB_BOOST(DOWN_FAST, 0, 0, 0)
 `PB_BOOST(DOWN_FAST, 1, 0.0025, 0)
-`PB_BOOST(DOWN_FAST, 2, 0.005, 3.01242e-09)
-`PB_BOOST(DOWN_FAST, 3, 0.0075, 2.01862e-08)
+`PB_BOOST(DOWN_FAST, 2, 0.005, 3.01298e-09)
+`PB_BOOST(DOWN_FAST, 3, 0.0075, 2.01868e-08)
 `PB_BOOST(DOWN_FAST, 4, 0.01, 2.10084e-05)
 `PB_BOOST(DOWN_FAST, 5, 0.0125, 5.18654e-05)
 `PB_BOOST(DOWN_FAST, 6, 0.015, 8.17282e-05)
@@ -388,10 +388,10 @@
 `PB_BOOST(DOWN_FAST, 30, 0.075, 0.000736286)
 
 // proportional boost up, eco mode: error V, boost A
-`PB_BOOST(UP_ECO, 0, 0, 6.43499e-10)
-`PB_BOOST(UP_ECO, 1, 0.0025, 5.46956e-10)
-`PB_BOOST(UP_ECO, 2, 0.005, 1.39463e-09)
-`PB_BOOST(UP_ECO, 3, 0.0075, 4.32327e-07)
+`PB_BOOST(UP_ECO, 0, 0, 6.42824e-10)
+`PB_BOOST(UP_ECO, 1, 0.0025, 5.46276e-10)
+`PB_BOOST(UP_ECO, 2, 0.005, 1.39395e-09)
+`PB_BOOST(UP_ECO, 3, 0.0075, 4.3232e-07)
 `PB_BOOST(UP_ECO, 4, 0.01, 1.85921e-05)
 `PB_BOOST(UP_ECO, 5, 0.0125, 3.6956e-05)
 `PB_BOOST(UP_ECO, 6, 0.015, 5.5159e-05)
@@ -406,9 +406,9 @@
 `PB_BOOST(UP_ECO, 15, 0.0375, 0.000213543)
 `PB_BOOST(UP_ECO, 16, 0.04, 0.000230658)
 `PB_BOOST(UP_ECO, 17, 0.0425, 0.000247692)
-`PB_BOOST(UP_ECO, 18, 0.045, 0.000264649)
+`PB_BOOST(UP_ECO, 18, 0.045, 0.000264648)
 `PB_BOOST(UP_ECO, 19, 0.0475, 0.000281531)
-`PB_BOOST(UP_ECO, 20, 0.05, 0.000298343)
+`PB_BOOST(UP_ECO, 20, 0.05, 0.000298342)
 `PB_BOOST(UP_ECO, 21, 0.0525, 0.000315085)
 `PB_BOOST(UP_ECO, 22, 0.055, 0.000331762)
 `PB_BOOST(UP_ECO, 23, 0.0575, 0.000348376)
@@ -423,11 +423,11 @@
 // proportional boost down, eco mode: error V, boost A
 `PB_BOOST(DOWN_ECO, 0, 0, 0)
 `PB_BOOST(DOWN_ECO, 1, 0.0025, 0)
-`PB_BOOST(DOWN_ECO, 2, 0.005, 2.41202e-09)
+`PB_BOOST(DOWN_ECO, 2, 0.005, 2.41271e-09)
 `PB_BOOST(DOWN_ECO, 3, 0.0075, 1.01386e-05)
 `PB_BOOST(DOWN_ECO, 4, 0.01, 2.5568e-05)
-`PB_BOOST(DOWN_ECO, 5, 0.0125, 4.06358e-05)
-`PB_BOOST(DOWN_ECO, 6, 0.015, 5.53977e-05)
+`PB_BOOST(DOWN_ECO, 5, 0.0125, 4.06357e-05)
+`PB_BOOST(DOWN_ECO, 6, 0.015, 5.53976e-05)
 `PB_BOOST(DOWN_ECO, 7, 0.0175, 6.99128e-05)
 `PB_BOOST(DOWN_ECO, 8, 0.02, 8.42295e-05)
 `PB_BOOST(DOWN_ECO, 9, 0.0225, 9.83742e-05)
