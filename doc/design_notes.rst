@@ -316,6 +316,33 @@ nodes are still well above the 20 fF we wanted, and most of the remaining 1 nF
 overshoot (40 to 80 mV) comes from their delay. A pb_comp floor plan that keeps CP
 and CN short is the next step.
 
+Phase-margin dip where the NMOS pair turns on
+---------------------------------------------
+
+The phase margin dips where the NMOS pair turns on, at INP of about 1.05 to
+1.3 V, and the dip is deepest cold with typical and fast devices. The loop
+bench therefore steps INP from 1.00 to 1.40 V in 50 mV steps as well as holding
+it near either rail and at VDD/2, and the row stability_ff_cold runs it at ff,
+3.6 V, -20 C with bcs passives, a point that no sign-off corner reaches. There
+the extracted buffer read 43.8 degrees in economy mode at 100 pF and INP 1.10 V
+(loop bench on commit 29c1d4a).
+
+The loss came from wiring capacitance on W1, the bottom mirror's gate. At that
+point 5 fF more on W1 cost 2.0 degrees, against 0.6 to 0.9 degrees on Z2, Y1 or
+X1, and a coupling capacitor cost the same whether it went to the neighbouring
+net or to ground. W1 carried 28 fF of wiring, 7.9 fF of it to the ABN track
+beside it at 0.6 um pitch (extracted netlist of commit 29c1d4a). An empty Metal2
+track now separates W1 from ABN, two empty lanes separate it from ABP and from
+NC and PC, and another empty track separates Y1, which follows W1 through the
+floating source, from PC. On commit 6b3240a W1 carries 21.6 fF and Y1 10.4 fF
+instead of 13.2 fF, and pb_input is 1.2 um wider and taller.
+
+Less capacitance on the input stage's nodes also speeds up the fast-mode rise
+at ff_hot, where the model is already too slow (see "Real-number model against
+the transistors"). Spacing Z2 and X1 from their neighbours as well gave 49.7
+degrees but moved model_agreement from 21.1 to 44.6 % (a variant of commit
+6b3240a, given in its commit message), so only W1 and Y1 are spaced.
+
 Operating point of the extracted buffer at ss_cold
 --------------------------------------------------
 

@@ -676,3 +676,23 @@ back.
      - LVS matches the schematic, whose XMA5 body is VDD, and layout/rules.py
        checks LU.b on the whole cell.
      - LVS; layout/rules.py.
+
+Finding on the signed-off buffer
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The loop bench's three levels stepped over the NMOS pair's turn-on,
+       where W1's wiring left 43.8 degrees (ff, 3.6 V, -20 C, economy,
+       100 pF).
+     - serious
+     - Levels 1.00 to 1.40 V; empty tracks beside W1 and Y1.
+     - stability, stability_ff_cold.

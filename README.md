@@ -61,7 +61,7 @@ control").
 
 ![punbuf layout](doc/punbuf_layout.png)
 
-The buffer is drawn as one cell, punbuf, 160.7 x 88.4 um, by layout/punbuf.py in
+The buffer is drawn as one cell, punbuf, 161.9 x 89.6 um, by layout/punbuf.py in
 KLayout from the kit's PCells (layout/bias.py, input.py, comp.py and out.py draw
 the blocks, layout/top.py places and joins them). pb_comp and pb_input form the
 upper row, pb_out and pb_bias the lower one, sharing the VSS rail. The input
@@ -82,55 +82,57 @@ plates, exactly at the M5.f limit.
 ## Results
 
 Every figure below is from the extracted netlist of the drawn buffer, from the
-whole `signoff run signoff/punbuf.toml -j 7` on commit 6e996c7, whose circuit and
+whole `signoff run signoff/punbuf.toml -j 8` on commit 6b3240a, whose circuit and
 layout are those of this commit. doc/datasheet.rst has the same figures as a
 generated table. A range is the spread over the bench's DUTs, steps or input
 levels at that corner. The offset and mismatch rows are 30 samples at tt.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function (error at window end) | 5 mV | 0.07 mV | 0.05 mV | 0.21 mV | 0.26 mV | met |
-| settle_fast_rise | 2.5 us | 0.97 us | 1.52 us | 2.13 us | 1.04 us | met |
+| function (error at window end) | 5 mV | 0.07 mV | 0.05 mV | 0.22 mV | 0.25 mV | met |
+| settle_fast_rise | 2.5 us | 1.05 us | 1.56 us | 2.18 us | 0.87 us | met |
 | settle_fast_fall | 2.5 us | 1.07 us | 1.07 us | 1.56 us | 1.16 us | met |
-| settle_eco_rise | 6.0 us | 2.45 us | 2.28 us | 4.15 us | 1.36 us | met |
-| settle_eco_fall | 6.0 us | 1.72 us | 1.56 us | 2.34 us | 2.11 us | met |
-| settle_fast stretch | 1.5 us | 1.07 us | 1.52 us | 2.13 us | 1.16 us | missed |
+| settle_eco_rise | 6.0 us | 2.41 us | 2.66 us | 4.16 us | 1.36 us | met |
+| settle_eco_fall | 6.0 us | 1.71 us | 1.56 us | 2.34 us | 2.10 us | met |
+| settle_fast stretch | 1.5 us | 1.07 us | 1.56 us | 2.18 us | 1.16 us | missed |
 | iq_fast (tt only) | 16 uA | 13.72 to 13.96 uA | | | | met |
 | iq_eco (tt only) | 7 uA | 5.78 to 6.11 uA | | | | met |
 | iq_eco stretch | 4 uA | 5.78 to 6.11 uA | | | | missed |
 | linearity | 2 mV | 0.016 mV | 0.013 mV | 0.031 mV | 0.054 mV | met |
-| offset_fast low, mid, high (mean and 3 sigma) | 12 mV | 11.1, 5.4, 7.8 mV | | | | met |
-| offset_eco low, mid, high (mean and 3 sigma) | 12 mV | 10.2, 4.9, 7.9 mV | | | | met |
-| stability (phase margin) | 45 deg | 50.9 deg | 47.3 deg | 53.0 deg | 48.2 deg | met |
-| startup | 20 us | 2.58 us | 2.22 us | 3.53 us | 2.34 us | met |
-| settle_steps_fast (our own) | 2.5 us | 1.71 us | 1.73 us | 1.99 us | 1.64 us | met |
-| settle_steps_eco (our own) | 6.0 us | 4.01 us | 3.61 us | 3.62 us | 3.26 us | met |
-| overshoot_fast (our own) | 5 mV | 0 mV | 0 mV | 0 mV | 0.002 mV | met |
+| offset_fast low, mid, high (mean and 3 sigma) | 12 mV | 8.1, 4.7, 6.2 mV | | | | met |
+| offset_eco low, mid, high (mean and 3 sigma) | 12 mV | 7.9, 4.1, 7.2 mV | | | | met |
+| stability (phase margin) | 45 deg | 51.2 deg | 49.6 deg | 53.1 deg | 48.3 deg | met |
+| startup | 20 us | 2.36 us | 1.98 us | 3.53 us | 1.94 us | met |
+| settle_steps_fast (our own) | 2.5 us | 1.78 us | 1.60 us | 2.05 us | 1.59 us | met |
+| settle_steps_eco (our own) | 6.0 us | 4.15 us | 3.36 us | 3.60 us | 3.29 us | met |
+| overshoot_fast (our own) | 5 mV | 0 mV | 0 mV | 0 mV | 0.003 mV | met |
 | overshoot_eco (our own) | 5 mV | 0 mV | 0 mV | 0 mV | 0.002 mV | met |
 | bursts_fast (our own) | 1 | 3 | 2 | 1 | 2 | missed, pending |
-| bursts_eco (our own) | 1 | 3 | 3 | 1 | 2 | missed, pending |
+| bursts_eco (our own) | 1 | 3 | 3 | 2 | 3 | missed, pending |
 | bursts_steps_fast (our own) | 1 | 3 | 3 | 4 | 2 | missed, pending |
 | bursts_steps_eco (our own) | 1 | 3 | 4 | 4 | 4 | missed, pending |
-| mode_change_settle (our own) | 100 % | 56 % | 77 % | 84 % | 45 % | met |
-| mode_change_glitch (our own) | 50 mV | 0.13 mV | 0.15 mV | 0.16 mV | 0.21 mV | met |
-| boost_hold_off (our own) | 16 uA | 0.030 uA | 0.024 uA | 0.006 uA | 0.026 uA | met |
-| hold_entry_move (our own) | 5 mV | 1.31 mV | 1.18 mV | 1.76 mV | 19.85 mV | missed, pending |
-| hold_entry_iq (our own) | 1 uA | 0.004 uA | 0.003 uA | 0.006 uA | 0.024 uA | met |
-| iq_mismatch_fast (our own, every sample) | 16 uA | 14.54 uA | | | | met |
-| iq_mismatch_eco (our own, every sample) | 7 uA | 6.34 uA | | | | met |
-| linearity_mismatch (our own, every sample) | 2 mV | 3.27 mV | | | | missed, pending |
-| model_agreement (rise, fall) | 10 % | 2.8, 9.9 % | 21.1, 4.7 % | 10.7, 4.3 % | 9.3, 10.2 % | missed, pending |
-| model_settle_fast (our own, model's worst) | 2.5 us | 1.18 us | 1.25 us | 1.90 us | 1.28 us | met |
-| params_drift (our own) | 5 % | 2.61 % | | | | met |
-| fault comparator_threshold | caught by iq_fast | 16.82 uA | | | | caught |
+| stability_ff_cold (our own, ff, 3.6 V, -20 C, bcs) | 45 deg | | | | 46.7 deg | met |
+| mode_change_settle (our own) | 100 % | 55 % | 77 % | 80 % | 45 % | met |
+| mode_change_glitch (our own) | 50 mV | 0.12 mV | 0.13 mV | 0.14 mV | 0.18 mV | met |
+| boost_hold_off (our own) | 16 uA | 0.030 uA | 0.025 uA | 0.030 uA | 0.026 uA | met |
+| hold_entry_move (our own) | 5 mV | 1.07 mV | 0.97 mV | 1.38 mV | 8.91 mV | missed, pending |
+| hold_entry_iq (our own) | 1 uA | 0.004 uA | 0.003 uA | 0.005 uA | 0.024 uA | met |
+| iq_mismatch_fast (our own, every sample) | 16 uA | 14.48 uA | | | | met |
+| iq_mismatch_eco (our own, every sample) | 7 uA | 6.55 uA | | | | met |
+| linearity_mismatch (our own, every sample) | 2 mV | 2.41 mV | | | | missed, pending |
+| model_agreement (rise, fall) | 10 % | 3.9, 10.5 % | 12.3, 5.5 % | 13.1, 4.3 % | 21.6, 10.4 % | missed, pending |
+| model_settle_fast (our own, model's worst) | 2.5 us | 1.18 us | 1.25 us | 1.89 us | 1.28 us | met |
+| params_drift (our own) | 5 % | 0.00 % | | | | met |
+| fault comparator_threshold | caught by iq_fast | 16.83 uA | | | | caught |
 | fault boost_width | caught by settle_fast_rise | 2.62 to 3.69 us over the corners | | 3.69 us | | caught |
-| fault boost_width_model | caught by model_settle_fast | | | 3.59 us | | caught |
+| fault boost_width_model | caught by model_settle_fast | | | 3.60 us | | caught |
 
 The two boost_width entries apply the same patch, which narrows the pull-up
 boost to a quarter. The fault figures are those of the same run.
 
 The offset rows read higher on the 30 sign-off samples than on 300. On commit
-2857061, with the same circuit,
+2857061, whose devices are this commit's (the layout has changed since in its
+wiring alone),
 `signoff sim signoff/punbuf.toml offset --samples 300 -j 6` reads 8.43, 4.16
 and 6.66 mV in fast mode and 8.02, 4.44 and 7.30 mV in economy mode (low, mid
 and high). The design target for offset_eco_low is 9 mV on 300 samples.
@@ -170,12 +172,13 @@ bench, so `signoff run` does this at every corner. model/params_tt.svh is its
 typical-corner output, committed and made by `make params`.
 
 The model does not yet agree with the transistors to the specification's 10 %
-at every corner. On the sign-off run of commit 6e996c7 it is 2.8 and 9.9 % off at
-tt (rise and fall), 21.1 and 4.7 % at ss_cold, 10.7 and 4.3 % at ss_hot and
-9.3 and 10.2 % at ff_hot. About 8 % of the difference lies between the
-transistors' own full swing and the large step the tail is fitted on, and at
-ss_cold the large rise takes one more boost burst than the full swing does
-(doc/design_notes.rst, "Real-number model against the transistors").
+at every corner. On the sign-off run of commit 6b3240a it is 3.9 and 10.5 % off
+at tt (rise and fall), 12.3 and 5.5 % at ss_cold, 13.1 and 4.3 % at ss_hot and
+21.6 and 10.4 % at ff_hot, where the transistors' fast rise is the quickest.
+After the slew the model lumps the transistors' last bursts and the Rc CL tail
+into one exponential fitted on the large steps, and the transistors' full swing
+does not end the way their large step does at every corner (doc/design_notes.rst,
+"Real-number model against the transistors").
 model_agreement stands in signoff/pending with six recorded attempts.
 
 The buffer holds no logic, so there is no logic flow, no logic bench and no
@@ -201,8 +204,13 @@ crossing corners of crossings/punbuf.toml outside CI and writes
 doc/crossings.rst. On the extracted buffer it took about an hour on 8 cores,
 most of it the idle bench's 30 mismatch samples at each corner. Every row is met
 at every crossing except the quiescent current at ff, 3.6 V, -20 C (up to
-16.30 uA fast and 7.32 uA economy against limits stated at tt), and the thinnest
-phase margin is 45.2 degrees (ss, 3.0 V, 85 C, bcs passives).
+16.30 uA fast and 7.32 uA economy against limits stated at tt), on commit
+7ab6e8d. The loop bench alone, with its input levels across the NMOS pair's
+turn-on, was run on commit 6b3240a at the twelve crossings of tt, ss and ff with
+3.0 and 3.6 V and -20 and 85 C
+(`signoff sim signoff/punbuf.toml loop --corner tt,ss_hot,ff_hot --at vdd=3.0,3.6 --at temp=-20,85`).
+Its thinnest phase margin is 46.7 degrees, at ff, 3.6 V, -20 C in economy mode
+at 100 pF and INP 1.10 V, the point that the row stability_ff_cold holds in CI.
 
 | configuration | kind | what it holds |
 |---|---|---|
@@ -221,12 +229,15 @@ quiet levels, which halves an idle run (36 against 86 s at tt, the same figures
 to the last printed digit).
 
 The sign-off run that the results above come from took these times on 8 cores,
-with a `make datasheet` of two cores beside it for most of the run:
+with the machine otherwise idle:
 
-| stage of `signoff run signoff/punbuf.toml -j 7` on commit 6e996c7 | time |
+| stage of `signoff run signoff/punbuf.toml -j 8` on commit 6b3240a | time |
 |---|---|
-| spec, every bench at its corners and samples | 872 s |
-| faults, the three planted faults | 270 s |
+| spec, every bench at its corners and samples | 1184 s |
+| faults, the three planted faults | 318 s |
+
+The loop bench takes one DUT through its twelve input levels, each with an
+operating point of its own, in 22 to 56 s a run, 30 runs in all.
 
 `bash .ci/run` on a fresh clone of commit 207eeef, with an empty HOME and the
 machine otherwise idle, passed in 1346 s (22.4 minutes) on 8 cores:
