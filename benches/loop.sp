@@ -33,7 +33,8 @@ set wr_singlescale
 unset wr_vecnames
 
 * One DUT stepped through the levels: twelve DUTs in one circuit took 40 times as long to find
-* their joint operating point as one DUT takes at a level.
+* their joint operating point as one DUT takes at a level. Each level's loop gain goes to its
+* own file, and benches/loop_pm.py prints pm (deg) and ugf_mhz for each.
 let level_mid = vdd / 2
 let level_high = vdd - 0.2
 compose levels values 0.2 $&level_mid $&level_high 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40

@@ -1,7 +1,7 @@
-"""Phase margin and unity-gain frequency of the loop bench, one pair a DUT.
+"""Phase margin and unity-gain frequency of the loop bench, one pair an input level.
 
-The loop deck writes, for each DUT (its input level in the file name), the loop gain T = -V(OUT)/V(INN) as three columns:
-frequency in Hz, real part, imaginary part. The margin is the smallest of those at every
+The loop deck writes, for each input level (named in the file), the loop gain
+T = -V(OUT)/V(INN) as three columns: frequency in Hz, real part, imaginary part. The margin is the smallest of those at every
 downward 0 dB crossing, so a loop gain that comes back above 0 dB cannot hide a worse one.
 The phase is unwrapped along the sweep from its lowest frequency, whose
 phase is taken in (-270, 90] degrees, so a loop whose phase runs past -180 before the

@@ -158,7 +158,7 @@ def test_bad_gain_file_is_refused(tmp_path, text):
 
 # the script as signoff runs it
 
-def test_script_prints_each_dut_in_order(tmp_path):
+def test_script_prints_each_level_in_order(tmp_path):
     # a second pole that falls with each level, so the margins must come out falling too
     assert len(loop_pm.GAINS) == 12
     poles = np.logspace(7, 5, len(loop_pm.GAINS))
