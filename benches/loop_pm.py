@@ -1,11 +1,11 @@
 """Phase margin and unity-gain frequency of the loop bench, one pair an input level.
 
 The loop deck writes, for each input level (named in the file), the loop gain
-T = -V(OUT)/V(INN) as three columns: frequency in Hz, real part, imaginary part. The margin is the smallest of those at every
-downward 0 dB crossing, so a loop gain that comes back above 0 dB cannot hide a worse one.
-The phase is unwrapped along the sweep from its lowest frequency, whose
-phase is taken in (-270, 90] degrees, so a loop whose phase runs past -180 before the
-crossing gets a negative margin and is never folded back into a positive one.
+T = -V(OUT)/V(INN) as three columns: frequency in Hz, real part, imaginary part. The margin is
+the smallest of those at every downward 0 dB crossing, so a loop gain that comes back above
+0 dB cannot hide a worse one. The phase is unwrapped along the sweep from its lowest
+frequency, whose phase is taken in (-270, 90] degrees, so a loop whose phase runs past -180
+before the crossing gets a negative margin and is never folded back into a positive one.
 
 The buffer's loop gain starts near 0 degrees, or near -90 where the first pole lies below
 the sweep. One that starts beyond -135 has the wrong sign at low frequency, which means an
