@@ -681,10 +681,10 @@ by Rc times a fourteenth of the boost, about 100 mV at the end of a fast-mode
 slew. The input stage leaves slew that much earlier. Once it holds OUT, the
 class-AB device has to take the fraction back, its replica current falls and
 the boost tapers into the target. On the extracted buffer of commit dca4c0c the
-overshoot into 1 nF is at most 0.002 mV at tt, ss_hot, ff_hot and ss_cold in
-both modes, and settle_fast reads 1.04 and 1.08 us at tt (rise and fall),
-2.17 and 1.57 us at ss_hot, 0.87 and 1.17 us at ff_hot and 1.60 and 1.07 us at
-ss_cold (``signoff sim signoff/punbuf.toml settle_fast --corner C``). The ss_hot
+full-swing overshoot into 1 nF is at most 0.002 mV at tt, ss_hot, ff_hot and
+ss_cold in both modes, and settle_fast reads 1.04 and 1.08 us at tt (rise and
+fall), 2.17 and 1.57 us at ss_hot, 0.87 and 1.17 us at ff_hot and 1.60 and
+1.07 us at ss_cold (``signoff sim signoff/punbuf.toml settle_fast --corner C``). The ss_hot
 rise lands 13 mV short, where the taper ends with the class-AB PMOS in triode,
 and its Rc CL tail sets the 2.17 us. At 1:20 the lead was too short at ff_hot
 (13.5 mV overshoot on the schematic) and at 1:30 more so (38 mV). The fraction

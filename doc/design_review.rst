@@ -677,8 +677,8 @@ back.
        checks LU.b on the whole cell.
      - LVS; layout/rules.py.
 
-Finding on the signed-off buffer
---------------------------------
+Findings on the signed-off buffer
+---------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -696,3 +696,10 @@ Finding on the signed-off buffer
      - serious
      - Levels 1.00 to 1.40 V; empty tracks beside W1 and Y1.
      - stability, stability_ff_cold.
+   * - K2
+     - Documents gave INP as 0 to VDD, no overshoot on any step, model
+       agreement at ff_hot against an unresolved 5 ns step, and start-up times
+       without their ramp.
+     - minor
+     - Each claim states its conditions.
+     - Runs named in the datasheet.

@@ -59,7 +59,9 @@ XMSN2 CN SN VDD VDD sg13_hv_pmos w=36u l=0.4u
 * refractory hold
 * While one boost runs, it pulls the other comparator's hold node low, and Iu recharges
 * it over about 0.55 us (1.4 us in economy mode). The opposite boost stays off meanwhile,
-* so an overshoot at 100 pF is taken back by the class-AB loop instead of starting a hunt.
+* and the class-AB loop takes back the overshoot, which on a grey-level step is far larger
+* into 100 pF than into 1 nF. A small step into 100 pF can still fire the opposite boost
+* once before the column settles.
 * XMQP must empty HN within the 30 ns burst of a small step into 100 pF, whose overshoot
 * takes about 0.25 us to come back; at 4 um it left HN at 0.5 V and the hold too short.
 XMQP HN CP VSS VSS sg13_hv_nmos w=8u l=0.45u

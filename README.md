@@ -22,11 +22,13 @@ leads the column by Rc times a fourteenth of the boost, the input stage leaves
 slew early, and the boost tapers into the target instead of overshooting. A
 slope lead from COL (1 pF MIM per comparator) takes boost gain away above about
 3 V/us, which matters at 100 pF. While one boost runs it holds the other
-comparator off for about 0.55 us (1.4 us in economy mode), so an overshoot at
-100 pF is taken back by the class-AB loop instead of starting a hunt. In economy
-mode the bottom mirror of the input stage is degenerated for a lower offset.
-With no reference current a hold-off node forces both boosts and the class-AB
-pair off.
+comparator off for about 0.55 us (1.4 us in economy mode), so the class-AB
+loop, not the opposite boost, takes back an overshoot. Grey-level steps
+overshoot far more into 100 pF than into 1 nF, and a small step into 100 pF can
+still fire the opposite boost once before the column settles (doc/datasheet.rst,
+"Figures"). In economy mode the bottom mirror of the input stage is degenerated
+for a lower offset. With no reference current a hold-off node forces both
+boosts and the class-AB pair off.
 
 ```
              +---------+   NB PB NC PC   +-----------+   GAP, GAN   +------------+
@@ -102,11 +104,11 @@ levels at that corner. The offset and mismatch rows are 30 samples at tt.
 | offset_fast low, mid, high (mean and 3 sigma) | 12 mV | 8.1, 4.7, 6.2 mV | | | | met |
 | offset_eco low, mid, high (mean and 3 sigma) | 12 mV | 7.9, 4.1, 7.2 mV | | | | met |
 | stability (phase margin) | 45 deg | 51.2 deg | 49.6 deg | 53.1 deg | 48.3 deg | met |
-| startup | 20 us | 2.36 us | 1.98 us | 3.53 us | 1.94 us | met |
+| startup (10 us supply ramp) | 20 us | 2.36 us | 1.98 us | 3.53 us | 1.94 us | met |
 | settle_steps_fast (our own) | 2.5 us | 1.78 us | 1.60 us | 2.05 us | 1.59 us | met |
 | settle_steps_eco (our own) | 6.0 us | 4.15 us | 3.36 us | 3.60 us | 3.29 us | met |
-| overshoot_fast (our own) | 5 mV | 0 mV | 0 mV | 0 mV | 0.003 mV | met |
-| overshoot_eco (our own) | 5 mV | 0 mV | 0 mV | 0 mV | 0.002 mV | met |
+| overshoot_fast (our own, full swings into 1 nF) | 5 mV | 0 mV | 0 mV | 0 mV | 0.003 mV | met |
+| overshoot_eco (our own, full swings into 1 nF) | 5 mV | 0 mV | 0 mV | 0 mV | 0.002 mV | met |
 | bursts_fast (our own) | 1 | 3 | 2 | 1 | 2 | missed, pending |
 | bursts_eco (our own) | 1 | 3 | 3 | 2 | 3 | missed, pending |
 | bursts_steps_fast (our own) | 1 | 3 | 3 | 4 | 2 | missed, pending |
@@ -175,6 +177,9 @@ The model does not yet agree with the transistors to the specification's 10 %
 at every corner. On the sign-off run of commit 6b3240a it is 3.9 and 10.5 % off
 at tt (rise and fall), 12.3 and 5.5 % at ss_cold, 13.1 and 4.3 % at ss_hot and
 21.6 and 10.4 % at ff_hot, where the transistors' fast rise is the quickest.
+The transistor runs hold their time step to 5 ns, which does not resolve the end
+of the fast rise at ff_hot, and there the model's rise is far slower than the
+resolved transistors' (doc/datasheet.rst, "Model").
 After the slew the model lumps the transistors' last bursts and the Rc CL tail
 into one exponential fitted on the large steps, and the transistors' full swing
 does not end the way their large step does at every corner (doc/design_notes.rst,
