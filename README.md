@@ -244,19 +244,20 @@ with the machine otherwise idle:
 The loop bench takes one DUT through its twelve input levels, each with an
 operating point of its own, in 22 to 56 s a run, 30 runs in all.
 
-`bash .ci/run` on a fresh clone of commit 565a7e6, with a copy of shared/ beside
-it, an empty HOME and the machine otherwise idle, passed in 2138 s (35.6 minutes)
-on 8 cores, over the 30 minutes that CI aims at. The same CI on commit 207eeef
-had taken 1346 s, with 708 s of spec, 266 s of faults and 214 s of the drawn
-configuration's spec. The loop bench's twelve input levels account for about
-2.5 minutes of the difference, and we have not found where the rest goes.
+`bash .ci/run` on a fresh clone of commit f344bf1, with a copy of shared/ beside
+it, an empty HOME and the machine otherwise idle, passed in 1787 s (29.8 minutes)
+on 8 cores. Its circuit and layout are those of commit 565a7e6, whose CI had
+taken 2138 s in the same way (1219 s of spec, 376 s of faults and 352 s of the
+drawn configuration's spec), so the time of a run moves by minutes from one
+run to the next. The same CI on commit 207eeef, before the loop bench's twelve
+input levels, had taken 1346 s.
 
-| stage of the CI run on commit 565a7e6 | time |
+| stage of the CI run on commit f344bf1 | time |
 |---|---|
-| `signoff run signoff/punbuf.toml`: spec | 1219 s |
-| `signoff run signoff/punbuf.toml`: faults | 376 s |
-| `signoff run signoff/punbuf_drawn.toml`: DRC, LVS, extraction, spec, faults | 9, 2, 2, 352 and 7 s |
-| the rest: apt, pip, `python3 -m pytest -q tests` (108 s), `make model-test`, `make -B layout`, layout/rules.py, start-up of each run | about 170 s |
+| `signoff run signoff/punbuf.toml`: spec | 950 s |
+| `signoff run signoff/punbuf.toml`: faults | 332 s |
+| `signoff run signoff/punbuf_drawn.toml`: DRC, LVS, extraction, spec, faults | 8, 2, 2, 318 and 7 s |
+| the rest: apt, pip, `python3 -m pytest -q tests` (102 s), `make model-test`, `make -B layout`, layout/rules.py, start-up of each run | about 170 s |
 
 A run of CI on commit 7355cbf had stopped in the faults stage after 909 s
 (doc/design_notes.rst, "Fault builds lost to the kit's temporary files").
